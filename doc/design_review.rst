@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan of the Switched-2R proof block was read by reviewers who had no
+part in it and who had only the requirements and the plan. Each finding
+below came with a failing case worked through with the kit's models. The
+plan was fixed for every one, and no limit was eased. A second reading of
+the plan added R9.
+
+"Not built yet" means that the part which the test or run covers does not
+exist in the project yet. Those items stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A class-A output stage runs out of current. With G = 1 the output
+       carries ±390 µA at tt and ±445 µA with low passives (feedback
+       resistor, the open set's path, load, C, Cc and the 1 pF) against a
+       450 µA sink, so the loop gain at 6 MHz collapses.
+     - high
+     - Class-AB output stage sized for 1.5 times the peak at the slow
+       corner, and G = 0.8. The sizing computes the peak with Cc and the
+       open set included.
+     - spec:im3 at slow, and a sizing test against the schematic
+       integrator with an ideal op-amp (not built yet)
+   * - R2
+     - With G = 1 the output peak at the slow corner (fc 15.6 MHz) is
+       0.75 V, which leaves 0.10 V to each rail where an output device
+       needs about 0.12 V to stay saturated at 85 °C.
+     - high
+     - G is chosen by the sizing at the slow corner. G = 0.8 gives a
+       0.60 V peak.
+     - spec:im3 at slow and a sizing test of G (not built yet)
+   * - R3
+     - The cutoff lands near 8.6 MHz at tt, outside 9.5 to 10.5 MHz. The
+       switch counts twice in the T of Rin, Rfb and Ron, the gap costs
+       3 %, the x-node dump adds a conductance and the op-amp's bandwidth
+       lowers the pole (8.46 MHz at gm1/Cc = 70 MHz).
+     - high
+     - The fc model carries 2·Ron, the gap, the dump and the closed loop,
+       and aims at 10.0 MHz. gm1/Cc is raised to about 140 MHz.
+     - spec:cutoff, and the predicted fc against the tuning bench (not
+       built yet)
+   * - R4
+     - The tail_cut fault is not caught. The slew need was taken at
+       m = 0.2 (47.5 V/µs) but the IM3 row runs at m = 0.5, where the
+       sine peak slope is 34.3 V/µs, so a tail just under the printed
+       need still slews and IM3 moves about 1 dB.
+     - high
+     - The tool prints the need at the row's m for the sine input. The
+       fault cuts the tail below that need, about a quarter of the sized
+       tail, because 40 % gave −49.1 to −51.5 dBc in a schematic run.
+     - [[fault]] tail_cut, failing spec:im3 (not built yet)
+   * - R5
+     - Meeting the offset budget with a low mirror gm ratio (below 0.5)
+       runs the mirror at 0.26 V overdrive or more, and the output driver
+       that shares its Vsg is left with 0.22 V of Vsd at the positive
+       peak.
+     - high
+     - The mirror meets its offset share by area, about 160 µm² per
+       device at a gm ratio near 1.
+     - spec:offset and spec:im3 at every corner (not built yet)
+   * - R6
+     - A 20/40 µm transmission gate at vcm measures 329 Ω at tt but
+       2.1 kΩ at ss, −40 °C and 1.71 V. Sized at tt, the span at that
+       corner falls to 1.37 to 1.42 with R2/R1 = 2. The gap had also been
+       counted on the wrong side (it widens the span).
+     - medium
+     - Switches are sized at the cold corner, R2/R1 = 2.3, and the dump
+       and the gap are modelled. The cold corner is locked.
+     - spec:tuning_span at cold, and the switch on-resistance against a
+       DC run (not built yet)
+   * - R7
+     - The first corners did not span RC. The resistor temperature
+       coefficient cancels the kit's resistor corner (R is 0.98 times
+       nominal at ss, 85 °C, high and 0.99 times at ff, −40 °C, low), so
+       the worst swing and current showed only at crossings.
+     - medium
+     - The extreme corners pair hot and cold with low passives. The
+       other crossings are run once outside CI.
+     - the locked corners, and the crossing study (not built yet)
+   * - R8
+     - [[rebuilt]] compared generated files with themselves, and a fault
+       patch on a generated schematic would be overwritten by the fault's
+       own build.
+     - medium
+     - Every generated view goes to ``build/`` and signoff reads it there.
+       [[rebuilt]] holds the committed copies equal. Fault patches change
+       the design inputs or the tool, and their build reruns sizing, emit
+       and layout.
+     - [[rebuilt]] and both [[fault]] entries (not built yet)
+   * - R9
+     - Duty-cycle tuning cannot reach 10 MHz at the hot corners with low
+       passives. At the slow corner fc is about 15.6 MHz at m = 0.5, and
+       m = 0.2 scales it by 0.76 to about 11.9 MHz before on-resistance
+       and dumping compress the range further. The fast corner has the
+       same passives and temperature. Every binding row still passes,
+       because cutoff is held at tt only, tuning_span is a ratio and
+       reach_low is a stretch row.
+     - high
+     - A static trim of C in switched MiM units, sized by the tool so
+       that m = 0.2 to 0.8 reaches 10 MHz at every corner and passive
+       crossing. The reach rows are to be held as binding rows of the
+       project's own configuration once the integrator and its tuning
+       bench exist.
+     - The test ``reach-slow-low`` runs the switched integrator with the
+       kit's passives at the slow corner and is a listed miss until the
+       trim is built (see the study of the reach at the hot corners)

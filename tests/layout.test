@@ -1,0 +1,86 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
+# Runs the cell's drawing script in a scratch folder and returns the exit
+# status, standard error and whether the GDS was written.
+proc build_cell {cell {params {}}} {
+    global root magicrc
+    set out [makeDirectory scratch_$cell]
+    file delete -force {*}[glob -nocomplain -directory $out *]
+    set ::env(ATISR_CELL) $cell
+    set ::env(ATISR_PARAMS) $params
+    set ::env(ATISR_BUILD) $out
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $magicrc \
+            [file join $root layout build.tcl] </dev/null 2>@1
+    } output]
+    unset ::env(ATISR_CELL) ::env(ATISR_PARAMS) ::env(ATISR_BUILD)
+    set errors [join [lsearch -all -inline [split $output \n] "layout: *"] \n]
+    return [list $status $errors [file exists [file join $out gds $cell.gds]]]
+}
+
+proc mag_labels {cell} {
+    set channel [open [file join [makeDirectory scratch_$cell] mag $cell.mag]]
+    set text [read $channel]
+    close $channel
+    set labels {}
+    foreach {line name} [regexp -all -inline -line {^rlabel \S+ .* (\S+)$} $text] {
+        lappend labels $name
+    }
+    return [lsort $labels]
+}
+
+# LEAF CELLS BUILD
+test res_seg-builds {res_seg draws and writes its GDS} -body {
+    build_cell res_seg
+} -result {0 {} 1}
+
+test res_seg-ports {res_seg labels r0 and r1} -body {
+    mag_labels res_seg
+} -result {r0 r1}
+
+test res_seg-length {res_seg takes another length} -body {
+    build_cell res_seg {length 20.5}
+} -result {0 {} 1}
+
+test mim_unit-builds {mim_unit draws and writes its GDS} -body {
+    build_cell mim_unit
+} -result {0 {} 1}
+
+test mim_unit-ports {mim_unit labels top and bot} -body {
+    mag_labels mim_unit
+} -result {bot top}
+
+# BAD PARAMETERS
+test res_seg-width-unknown {a width the kit has no model for stops the build} -body {
+    build_cell res_seg {width 5.0}
+} -match glob -result {1 {*res_xhigh_po width 5.0 um is not one the kit models*} 0}
+
+test res_seg-width-near {a width 0.01 um off a kit width stops the build} -body {
+    build_cell res_seg {width 5.74}
+} -match glob -result {1 {*width 5.74 um is not one the kit models*} 0}
+
+test res_seg-length-short {a length under the kit minimum stops the build} -body {
+    build_cell res_seg {length 0.45}
+} -match glob -result {1 {*length 0.45 um is under 0.50 um*} 0}
+
+test res_seg-length-garbled {a length that is not a number stops the build} -body {
+    build_cell res_seg {length ten}
+} -match glob -result {1 {*parameter length = "ten" is not a number*} 0}
+
+test res_seg-unknown-key {an unknown parameter stops the build} -body {
+    build_cell res_seg {lenght 10}
+} -match glob -result {1 {*unknown parameter lenght*} 0}
+
+test mim_unit-small {a plate side under 1 um stops the build} -body {
+    build_cell mim_unit {width 0.99}
+} -match glob -result {1 {*MiM plate side 0.99 um is under 1.00 um*} 0}
+
+test cell-missing {a cell with no drawing script stops the build} -body {
+    build_cell nocell
+} -match glob -result {1 {*no drawing script for cell nocell*} 0}
+
+cleanupTests
