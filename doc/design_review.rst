@@ -5,7 +5,7 @@ The plan of the Switched-2R proof block was read by reviewers who had no
 part in it and who had only the requirements and the plan. Each finding
 below came with a failing case worked through with the kit's models. The
 plan was fixed for every one, and no limit was eased. A second reading of
-the plan added R9.
+the plan added R9, and its simulation found R10.
 
 "Not built yet" means that the part which the test or run covers does not
 exist in the project yet. Those items stand in ``signoff/pending``.
@@ -98,18 +98,35 @@ exist in the project yet. Those items stand in ``signoff/pending``.
      - [[rebuilt]] and both [[fault]] entries (not built yet)
    * - R9
      - Duty-cycle tuning cannot reach 10 MHz at the hot corners with low
-       passives. At the slow corner fc is about 15.6 MHz at m = 0.5, and
-       m = 0.2 scales it by 0.76 to about 11.9 MHz before on-resistance
-       and dumping compress the range further. The fast corner has the
-       same passives and temperature. Every binding row still passes,
-       because cutoff is held at tt only, tuning_span is a ratio and
-       reach_low is a stretch row.
+       passives. Cutoff is held at tt only, tuning_span is a ratio and
+       reach_low is a stretch row, so every binding row can pass on such
+       a part. A switched transient with the kit's passives, ideal
+       switches and an ideal op-amp gives 7.72 to 12.46 MHz at tt but
+       10.23 MHz at m = 0.2 at the slow and the fast corner.
      - high
      - A static trim of C in switched MiM units, sized by the tool so
        that m = 0.2 to 0.8 reaches 10 MHz at every corner and passive
-       crossing. The reach rows are to be held as binding rows of the
+       crossing. The reach rows are to become binding rows of the
        project's own configuration once the integrator and its tuning
-       bench exist.
-     - The test ``reach-slow-low`` runs the switched integrator with the
-       kit's passives at the slow corner and is a listed miss until the
-       trim is built (see the study of the reach at the hot corners)
+       bench exist. The locked pending list admits no new row, so the
+       case stands as a listed test miss until then.
+     - ``reach-slow-low`` and ``reach-fast-low`` (listed misses), from
+       the study of the cutoff reach at the hot corner
+   * - R10
+     - ngspice does not apply the kit's temperature coefficients to the
+       res_xhigh_po body, because its resistance is an expression. The
+       simulated resistor is flat over temperature, where the model's
+       own coefficients give 0.866 times from 27 °C to 85 °C and 1.18
+       times at −40 °C. Every simulation, sign-off included, therefore
+       overstates R by about 15 % at the hot corners and understates it
+       by about as much at the cold one. On silicon the hot corners have
+       a higher cutoff, swing and output current than simulated, and the
+       cold corner a lower cutoff, so both ends of the reach are harder
+       than sign-off shows. This is the kit issue "ngspice does
+       not apply tc1, tc2 to resistors with equation for r".
+     - high
+     - The sizing must apply the model's coefficients in its own
+       predictions and size the trim, the swing and the output stage for
+       them. The kit's files cannot be changed here.
+     - ``kit-xpo-temperature`` (a listed miss while the kit and ngspice
+       behave so)

@@ -24,11 +24,11 @@ set text [read $channel]
 close $channel
 puts -nonewline $text
 
-set failed [lsort -unique [regexp -all -inline -line {^==== (\S+) FAILED$} $text]]
 set names {}
-foreach {line name} $failed {
+foreach {line name} [regexp -all -inline -line {^==== (\S+) FAILED$} $text] {
     lappend names $name
 }
+set names [lsort -unique $names]
 if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
         $text -> total passed skipped failures]} {
     puts "tests: no totals line in the tcltest output"
@@ -63,7 +63,8 @@ if {[catch {open [file join $here misses]} channel]} {
 foreach line [split [read $channel] \n] {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
-    lappend listed [lindex $line 0]
+    regexp {^(\S+)} $line -> name
+    lappend listed $name
 }
 close $channel
 

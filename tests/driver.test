@@ -41,6 +41,14 @@ test driver-listed-other {a miss listed under another name does not cover it} -b
     run_driver {one 2 two 1} "two  reason\n"
 } -result {1 {1 passed, 1 failed}}
 
+test driver-two-listed {two listed failures are both known misses} -body {
+    run_driver {one 2 two 2 three 1} "one  reason\ntwo  reason\n"
+} -result {0 {1 passed, 2 failed}}
+
+test driver-two-one-listed {of two failures, the unlisted one fails the run in either order} -body {
+    list [run_driver {one 2 two 2} "one  reason\n"] [run_driver {one 2 two 2} "two  reason\n"]
+} -result {{1 {0 passed, 2 failed}} {1 {0 passed, 2 failed}}}
+
 test driver-no-misses {a missing list of misses fails the run} -body {
     run_driver {one 1} none
 } -match glob -result {1 {tests: no list of misses*}}
