@@ -1,36 +1,28 @@
 namespace eval draw {
 
     # DESIGN RULES USED BY THE PROCEDURES (um)
-    variable rules [dict create \
-        grid            0.005 \
-        xpo_widths      {0.35 0.69 1.41 2.85 5.73} \
-        xpo_head        2.16 \
-        xpo_length_min  0.50 \
-        xpo_extract_add 0.16 \
-        licon_width     0.17 \
-        tap_width_min   0.29 \
-        tap_licon_end   0.12 \
-        mcon_width      0.17 \
-        mcon_space      0.19 \
-        li_width        0.17 \
-        met1_width      0.14 \
-        met1_mcon_side  0.03 \
-        met1_mcon_end   0.06 \
-        met1_space      0.14 \
-        met3_width      0.30 \
-        met3_space      0.30 \
-        mim_width_min   1.00 \
-        mim_met3_over   0.14 \
-        mim_contact_in  0.08 \
-        mim_contact_min 0.32 \
-        mim_met3_apart  1.34 \
-    ]
-    # xpo_head is licon.1c plus li.5 (2.0 + 2 x 0.08). Magic reports a
-    # res_xhigh_po length 0.16 longer than the painted body because the
-    # resistor marker reaches 0.08 into each head, so the body is painted
-    # that much shorter than the device length asked for.
-    # mim_met3_apart is capm.11, the space from a MiM plate to metal3 of
-    # another net, which sets the pitch of an array.
+    variable rules [dict create]
+    dict set rules grid            0.005 ;# manufacturing grid
+    dict set rules xpo_widths      {0.35 0.69 1.41 2.85 5.73} ;# modelled res_xhigh_po widths
+    dict set rules xpo_length_min  0.50  ;# kit model minimum
+    dict set rules xpo_head        2.16  ;# licon.1c + 2 x li.5
+    dict set rules xpo_extract_add 0.16  ;# marker reach into both heads
+    dict set rules xpo_contact_in  0.26  ;# mcon row inside the head
+    dict set rules licon_width     0.17  ;# licon.1
+    dict set rules tap_width_min   0.29  ;# licon.1 + 2 x licon.7
+    dict set rules tap_width       0.41  ;# ring side as drawn
+    dict set rules tap_licon_end   0.12  ;# licon.5c, tap past a contact row's end
+    dict set rules mcon_width      0.17  ;# mcon.1
+    dict set rules met1_mcon_side  0.03  ;# met1.4
+    dict set rules met1_mcon_end   0.06  ;# met1.5
+    dict set rules mim_width_min   1.00  ;# capm.1
+    dict set rules mim_met3_over   0.14  ;# capm.3
+    dict set rules mim_contact_in  0.08  ;# capm.4 less via3.4
+    dict set rules mim_tab         1.00  ;# bottom plate tab for the port
+
+    # Magic reports a res_xhigh_po length 0.16 longer than the painted body,
+    # because the resistor marker reaches 0.08 into each head. The body is
+    # painted that much shorter than the device length asked for.
 
     proc rule {name} {
         variable rules
@@ -101,7 +93,10 @@ namespace eval draw {
     # TAP RING
     # A closed p+ tap ring with its inner edge on the box x0 y0 x1 y1.
     # Every side carries licon, li, mcon and metal1 along its length.
-    proc tap_ring {x0 y0 x1 y1 {width 0.41}} {
+    proc tap_ring {x0 y0 x1 y1 {width {}}} {
+        if {$width eq ""} {
+            set width [rule tap_width]
+        }
         set min [rule tap_width_min]
         if {$width < $min} {
             error "draw: tap ring width $width is under the kit minimum $min"
@@ -163,7 +158,7 @@ namespace eval draw {
         rect uhrpoly $x0 [expr {$y0 + $head}] $x1 $top
         rect xpc $x0 $top $x1 [expr {$top + $head}]
 
-        set edge 0.26
+        set edge [rule xpo_contact_in]
         set terminals {}
         foreach base [list $y0 $top] {
             lappend terminals [mcon_row [expr {$x0 + $edge}] [expr {$base + $edge}] \
@@ -176,7 +171,8 @@ namespace eval draw {
     # cap_mim_m3_1 with its plate from x0 y0. The bottom plate (metal3)
     # reaches past the plate on the left by tab to take a port. Returns
     # the top plate's metal4 area and the bottom plate's tab.
-    proc mim_unit {x0 y0 width length {tab 1.0}} {
+    proc mim_unit {x0 y0 width length} {
+        set tab [rule mim_tab]
         set min [rule mim_width_min]
         foreach value [list $width $length] {
             if {![string is double -strict $value] || $value < $min} {

@@ -14,8 +14,10 @@ if {![info exists env(ATISR_TESTS)]} {
 file mkdir [file dirname $log]
 file delete $log
 
+set scratch [file join [file dirname $log] scratch]
+file mkdir $scratch
 tcltest::configure -testdir $here -file *.test -singleproc 0 \
-    -outfile $log -verbose {body error} {*}$argv
+    -tmpdir $scratch -outfile $log -verbose {body error} {*}$argv
 tcltest::runAllTests
 
 # COUNT CASES
