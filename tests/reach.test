@@ -4,7 +4,8 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # Runs the reach study once and returns its table rows as a dict keyed by
-# corner and duty cycle, each a list of fc from the transient and by hand.
+# corner and duty cycle, each a list of fc from the transient and from
+# 1/(2 pi Reff C) with the R and C measured at that corner.
 proc reach_rows {} {
     global root
     set runs [makeDirectory reach_runs]

@@ -32,11 +32,11 @@ The hand value uses the R1fb, R2fb and C measured at the same corner. The transi
 
 The factors above carry the low sheet resistance and the low MIM area capacitance, but almost no temperature effect. The xhigh_po body resistance is a voltage-dependent expression, and ngspice does not apply the model's tc1 and tc2 to such a resistor (SkyWater PDK issue "ngspice does not apply tc1, tc2 to resistors with equation for r"). In a separate one-off run at tt, R1fb measured 3798.9 Ω, 3800.3 Ω and 3796.5 Ω at −40 °C, 27 °C and 85 °C. That run is not part of `run.tcl`.
 
-Applied by hand, the model's body coefficients (tc1 = −1.47e-3 − 5e-7·rs, tc2 = 2.7e-6, tnom = 25 °C) lower R at slow and fast by a further factor of 0.875, to 0.743 of nominal. Every slow and fast cutoff would then rise by 1.143, which puts slow at m = 0.2 near 11.7 MHz. This correction was not simulated.
+Calculated with the model's body coefficients (tc1 = −1.47e-3 − 5e-7·rs, tc2 = 2.7e-6, tnom = 25 °C) lower R at slow and fast by a further factor of 0.875, to 0.743 of nominal. Every slow and fast cutoff would then rise by 1.143, which puts slow at m = 0.2 near 11.7 MHz. This correction was not simulated.
 
 ## Conclusion
 
-The claim holds. The lowest reachable cutoff at slow and fast is 10.23 MHz from the transient (10.16 MHz by hand), 2.3 % above 10 MHz as the kit simulates. With the resistor temperature coefficient applied by hand the margin grows to about 17 %.
+The claim holds. The lowest reachable cutoff at slow and fast is 10.23 MHz from the transient (10.16 MHz from the measured R and C), 2.3 % above 10 MHz as the kit simulates. With the resistor temperature coefficient calculated in, the margin grows to about 17 %.
 
 Every cutoff scales as 1/C. C must therefore be raised by at least 2.3 % (as simulated), or by about 17 % with the temperature coefficient, for m = 0.2 at slow to reach 10 MHz. At tt, m = 0.8 stays at or above 10 MHz for any increase up to 24.6 %. The usable C trim is thus +2.3 % to +24.6 % as simulated and about +17 % to +24.6 % with the temperature coefficient. Tt is the highest-RC corner we ran. A high-R, high-C or cold corner would lower the upper limit.
 
