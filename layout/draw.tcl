@@ -9,9 +9,8 @@ namespace eval draw {
     dict set rules xpo_extract_add 0.16  ;# marker reach into both heads
     dict set rules xpo_contact_in  0.26  ;# mcon row inside the head
     dict set rules licon_width     0.17  ;# licon.1
-    dict set rules tap_width_min   0.29  ;# licon.1 + 2 x licon.7
-    dict set rules tap_width       0.41  ;# ring side as drawn
-    dict set rules tap_licon_end   0.12  ;# licon.5c, tap past a contact row's end
+    dict set rules tap_licon_end   0.12  ;# licon.7
+    dict set rules tap_width       0.41  ;# licon.1 + 2 x licon.7
     dict set rules mcon_width      0.17  ;# mcon.1
     dict set rules met1_mcon_side  0.03  ;# met1.4
     dict set rules met1_mcon_end   0.06  ;# met1.5
@@ -92,14 +91,19 @@ namespace eval draw {
 
     # TAP RING
     # A closed p+ tap ring with its inner edge on the box x0 y0 x1 y1.
-    # Every side carries licon, li, mcon and metal1 along its length.
+    # Every side carries licon, li, mcon and metal1 along its length. The
+    # tap overlaps each contact row by licon.7 on all four sides, so the
+    # rule holds along and across every side of the ring.
     proc tap_ring {x0 y0 x1 y1 {width {}}} {
+        set min [rule tap_width]
         if {$width eq ""} {
-            set width [rule tap_width]
+            set width $min
         }
-        set min [rule tap_width_min]
-        if {$width < $min} {
-            error "draw: tap ring width $width is under the kit minimum $min"
+        if {![string is double -strict $width] || $width < $min} {
+            error "draw: tap ring width $width um is under $min um"
+        }
+        if {$x1 - $x0 < $min || $y1 - $y0 < $min} {
+            error "draw: tap ring box $x0 $y0 $x1 $y1 is under $min um on a side"
         }
         set ox0 [expr {$x0 - $width}]
         set oy0 [expr {$y0 - $width}]

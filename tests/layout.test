@@ -22,6 +22,30 @@ proc build_cell {cell {params {}}} {
     return [list $status $errors [file exists [file join $out gds $cell.gds]]]
 }
 
+# Runs a few drawing commands in Magic on a scratch cell and returns the
+# exit status and the last line that the commands print.
+proc draw_scratch {commands} {
+    global root magicrc
+    set out [makeDirectory scratch_draw]
+    set script [makeFile [string map [list @ROOT@ $root @BODY@ $commands] {
+        source @ROOT@/layout/draw.tcl
+        snap internal
+        cellname rename (UNNAMED) scratch
+        load scratch
+        if {[catch {@BODY@} message]} {
+            puts "result: $message"
+            exit 1
+        }
+        puts "result: $message"
+        quit -noprompt
+    }] draw.tcl $out]
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1
+    } output]
+    set lines [lsearch -all -inline [split $output \n] "result: *"]
+    return [list $status [string range [lindex $lines end] 8 end]]
+}
+
 proc mag_labels {cell} {
     set channel [open [file join [makeDirectory scratch_$cell] mag $cell.mag]]
     set text [read $channel]
@@ -54,7 +78,27 @@ test mim_unit-ports {mim_unit labels top and bot} -body {
     mag_labels mim_unit
 } -result {bot top}
 
+test tap_ring-builds {a tap ring draws around a box and returns its outer edge} -body {
+    draw_scratch {draw::tap_ring 0 0 6 4}
+} -result {0 {-0.41 -0.41 6.41 4.41}}
+
+test tap_ring-wider {a wider tap ring draws} -body {
+    draw_scratch {draw::tap_ring 0 0 6 4 0.6}
+} -result {0 {-0.6 -0.6 6.6 4.6}}
+
 # BAD PARAMETERS
+test tap_ring-narrow {a tap ring 0.01 um under its width stops the drawing} -body {
+    draw_scratch {draw::tap_ring 0 0 6 4 0.40}
+} -result {1 {draw: tap ring width 0.40 um is under 0.41 um}}
+
+test tap_ring-empty {a tap ring around an empty box stops the drawing} -body {
+    draw_scratch {draw::tap_ring 0 0 0 4}
+} -result {1 {draw: tap ring box 0 0 0 4 is under 0.41 um on a side}}
+
+test tap_ring-small {a tap ring box 0.01 um too small for its contact rows stops the drawing} -body {
+    list [draw_scratch {draw::tap_ring 0 0 6 0.40}] [draw_scratch {draw::tap_ring 0 0 0.41 4}]
+} -result {{1 {draw: tap ring box 0 0 6 0.40 is under 0.41 um on a side}} {0 {-0.41 -0.41 0.82 4.41}}}
+
 test res_seg-width-unknown {a width the kit has no model for stops the build} -body {
     build_cell res_seg {width 5.0}
 } -match glob -result {1 {*res_xhigh_po width 5.0 um is not one the kit models*} 0}
