@@ -3,12 +3,11 @@
 # at another folder of cases and misses, for the driver's own tests.
 package require tcltest 2.5
 
-set here [file dirname [file normalize [info script]]]
 if {[info exists env(ATISR_TESTS)]} {
     set here [file normalize $env(ATISR_TESTS)]
-}
-set log [file join $here build tests.out]
-if {![info exists env(ATISR_TESTS)]} {
+    set log [file join $here build tests.out]
+} else {
+    set here [file dirname [file normalize [info script]]]
     set log [file join [pwd] build tests.out]
 }
 file mkdir [file dirname $log]
