@@ -1,11 +1,14 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+PYTHON_EXE ?= python3
+export PYTHON_EXE
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS = res_seg mim_unit
+CELLS = res_seg mim_unit pair
+GUARDED = pair
 
-.PHONY: all layout test check clean
+.PHONY: all layout guards test check clean
 
 all: layout
 
@@ -17,12 +20,18 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/build.tcl
 	ATISR_CELL=$* $(MAGIC) layout/build.tcl </dev/null >build/$*.layout.log 2>&1 \
 	  || { cat build/$*.layout.log; exit 1; }
 
+# GUARD RINGS
+guards: layout
+	@for cell in $(GUARDED); do \
+	  $(PYTHON_EXE) layout/check_guards build/gds/$$cell.gds layout/guards $$cell || exit 1; \
+	done
+
 # TESTS
 test:
 	tclsh tests/all.tcl
 
 # SIGN-OFF
-check: layout test
+check: layout guards test
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 	@echo "----"

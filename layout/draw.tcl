@@ -14,6 +14,21 @@ namespace eval draw {
     dict set rules mcon_width      0.17  ;# mcon.1
     dict set rules met1_mcon_side  0.03  ;# met1.4
     dict set rules met1_mcon_end   0.06  ;# met1.5
+    dict set rules poly_endcap     0.13  ;# poly.8
+    dict set rules poly_space      0.21  ;# poly.2
+    dict set rules gate_length_min 0.15  ;# poly.1a
+    dict set rules lvt_length_min  0.35  ;# poly.1b
+    dict set rules met1_area_min   0.083 ;# met1.6
+    dict set rules gate_width_min  0.42  ;# narrowest width with a kit model
+    dict set rules sd_width        0.50  ;# diffusion between gates as drawn
+    dict set rules diff_licon_end  0.06  ;# licon.5c
+    dict set rules li_licon_end    0.08  ;# li.5
+    dict set rules pc_diff_space   0.25  ;# licon.14 is 0.19
+    dict set rules poly_pc_side    0.05  ;# licon.8
+    dict set rules poly_pc_end     0.08  ;# licon.8a
+    dict set rules via1_width      0.26  ;# via.1a + 2 x via.4a
+    dict set rules met_via1_end    0.03  ;# via.5a, met2.5
+    dict set rules nwell_over_diff 0.18  ;# diff/tap.8, diff/tap.10
     dict set rules mim_width_min   1.00  ;# capm.1
     dict set rules mim_met3_over   0.14  ;# capm.3
     dict set rules mim_contact_in  0.08  ;# capm.4 less via3.4
@@ -90,11 +105,17 @@ namespace eval draw {
     }
 
     # TAP RING
-    # A closed p+ tap ring with its inner edge on the box x0 y0 x1 y1.
+    # A closed tap ring with its inner edge on the box x0 y0 x1 y1, p+ in
+    # the substrate (ptap) or n+ in an n-well that covers the ring (ntap).
     # Every side carries licon, li, mcon and metal1 along its length. The
     # tap overlaps each contact row by licon.7 on all four sides, so the
     # rule holds along and across every side of the ring.
-    proc tap_ring {x0 y0 x1 y1 {width {}}} {
+    proc tap_ring {x0 y0 x1 y1 {width {}} {kind ptap}} {
+        switch -- $kind {
+            ptap {set tap psd; set contact psc}
+            ntap {set tap nsd; set contact nsc}
+            default {error "draw: tap ring kind $kind is neither ptap nor ntap"}
+        }
         set min [rule tap_width]
         if {$width eq ""} {
             set width $min
@@ -113,9 +134,14 @@ namespace eval draw {
         foreach side [list \
                 [list $ox0 $oy0 $ox1 $y0] [list $ox0 $y1 $ox1 $oy1] \
                 [list $ox0 $y0 $x0 $y1] [list $x1 $y0 $ox1 $y1]] {
-            rect psd {*}$side
+            rect $tap {*}$side
             rect li {*}$side
             rect metal1 {*}$side
+        }
+        if {$kind eq "ntap"} {
+            set over [rule nwell_over_diff]
+            rect nwell [expr {$ox0 - $over}] [expr {$oy0 - $over}] \
+                [expr {$ox1 + $over}] [expr {$oy1 + $over}]
         }
 
         set cut [rule licon_width]
@@ -126,18 +152,144 @@ namespace eval draw {
         foreach {a0 a1 b} [list $oy0 $oy1 $ox0 $oy0 $oy1 $x1] {
             set c0 [expr {$a0 + $end}]
             set c1 [expr {$a1 - $end}]
-            rect psc [expr {$b + $inset}] $c0 [expr {$b + $width - $inset}] $c1
+            rect $contact [expr {$b + $inset}] $c0 [expr {$b + $width - $inset}] $c1
             rect mcon [expr {$b + $mcon_inset}] $c0 \
                 [expr {$b + $width - $mcon_inset}] $c1
         }
         foreach {a0 a1 b} [list $x0 $x1 $oy0 $x0 $x1 $y1] {
             set c0 [expr {$a0 + $end}]
             set c1 [expr {$a1 - $end}]
-            rect psc $c0 [expr {$b + $inset}] $c1 [expr {$b + $width - $inset}]
+            rect $contact $c0 [expr {$b + $inset}] $c1 [expr {$b + $width - $inset}]
             rect mcon $c0 [expr {$b + $mcon_inset}] \
                 $c1 [expr {$b + $width - $mcon_inset}]
         }
         return [list $ox0 $oy0 $ox1 $oy1]
+    }
+
+    # MOS ROW
+    # One diffusion with a gate for each entry of sides, each contacted at
+    # its top or bottom end (or none). Every diffusion between and beside
+    # the gates carries a licon, li, mcon and metal1 column. Returns a dict
+    # with the diffusion box, the columns' metal1 boxes (left to right) and
+    # each gate's metal1 pad ({} where it has none).
+    proc mos_row {device x0 y0 width length sides} {
+        switch -- $device {
+            nfet_01v8     {set diff ndiff; set gate nfet;    set contact ndc}
+            pfet_01v8     {set diff pdiff; set gate pfet;    set contact pdc}
+            pfet_01v8_lvt {set diff pdiff; set gate pfetlvt; set contact pdc}
+            default {error "draw: no drawing for device $device"}
+        }
+        set length_min [rule gate_length_min]
+        if {$gate eq "pfetlvt"} {
+            set length_min [rule lvt_length_min]
+        }
+        foreach {name value min} [list width $width [rule gate_width_min] \
+                length $length $length_min] {
+            if {![string is double -strict $value] || $value < $min} {
+                error "draw: $device $name $value um is under $min um"
+            }
+        }
+        foreach side $sides {
+            if {$side ni {top bottom none}} {
+                error "draw: gate contact side $side is not top, bottom or none"
+            }
+        }
+        set count [llength $sides]
+        if {$count == 0} {
+            error "draw: a MOS row needs at least one gate"
+        }
+
+        set sd [rule sd_width]
+        set pitch [expr {$length + $sd}]
+        set x1 [expr {$x0 + $count * $pitch + $sd}]
+        set y1 [expr {$y0 + $width}]
+        rect $diff $x0 $y0 $x1 $y1
+        if {$diff eq "pdiff"} {
+            set over [rule nwell_over_diff]
+            rect nwell [expr {$x0 - $over}] [expr {$y0 - $over}] \
+                [expr {$x1 + $over}] [expr {$y1 + $over}]
+        }
+
+        # DIFFUSION COLUMNS
+        set cut [rule licon_width]
+        set end [rule diff_licon_end]
+        set li_end [rule li_licon_end]
+        set via [rule via1_width]
+        set columns {}
+        for {set index 0} {$index <= $count} {incr index} {
+            set middle [expr {$x0 + $index * $pitch + $sd / 2.0}]
+            set c0 [expr {$middle - $cut / 2.0}]
+            set c1 [expr {$middle + $cut / 2.0}]
+            rect $contact $c0 [expr {$y0 + $end}] $c1 [expr {$y1 - $end}]
+            rect li $c0 [expr {$y0 + $end - $li_end}] $c1 [expr {$y1 - $end + $li_end}]
+            rect mcon $c0 [expr {$y0 + $end}] $c1 [expr {$y1 - $end}]
+            set column [list [expr {$middle - $via / 2.0}] $y0 \
+                [expr {$middle + $via / 2.0}] $y1]
+            rect metal1 {*}$column
+            lappend columns $column
+        }
+
+        # GATES AND THEIR PADS
+        set endcap [rule poly_endcap]
+        set space [rule pc_diff_space]
+        set side_over [rule poly_pc_side]
+        set end_over [rule poly_pc_end]
+        set pad_width [expr {max($length, $cut + 2 * $end_over)}]
+        set pads {}
+        for {set index 0} {$index < $count} {incr index} {
+            set g0 [expr {$x0 + $sd + $index * $pitch}]
+            set g1 [expr {$g0 + $length}]
+            rect $gate $g0 $y0 $g1 $y1
+            set side [lindex $sides $index]
+            if {$side ne "bottom"} {
+                rect poly $g0 [expr {$y0 - $endcap}] $g1 $y0
+            }
+            if {$side ne "top"} {
+                rect poly $g0 $y1 $g1 [expr {$y1 + $endcap}]
+            }
+            if {$side eq "none"} {
+                lappend pads {}
+                continue
+            }
+
+            set middle [expr {($g0 + $g1) / 2.0}]
+            set p0 [expr {$middle - $pad_width / 2.0}]
+            set p1 [expr {$middle + $pad_width / 2.0}]
+            set k0 [expr {$middle - $pad_width / 2.0 + $end_over}]
+            set k1 [expr {$middle + $pad_width / 2.0 - $end_over}]
+            if {$side eq "top"} {
+                set c0 [expr {$y1 + $space}]
+                rect poly $g0 $y1 $g1 $c0
+            } else {
+                set c0 [expr {$y0 - $space - $cut}]
+                rect poly $g0 [expr {$c0 + $cut}] $g1 $y0
+            }
+            set c1 [expr {$c0 + $cut}]
+            rect poly $p0 [expr {$c0 - $side_over}] $p1 [expr {$c1 + $side_over}]
+            rect pc $k0 $c0 $k1 $c1
+            rect li [expr {$k0 - $li_end}] $c0 [expr {$k1 + $li_end}] $c1
+            rect mcon $k0 $c0 $k1 $c1
+            # A short gate's pad is widened to the metal1 minimum area.
+            set pad_height [expr {$cut + 2 * [rule met1_mcon_side]}]
+            set reach [expr {max(($k1 - $k0) / 2.0 + [rule met1_mcon_end], \
+                [rule met1_area_min] / $pad_height / 2.0 + 0.005)}]
+            set pad [list [expr {$middle - $reach}] [expr {$c0 - [rule met1_mcon_side]}] \
+                [expr {$middle + $reach}] [expr {$c1 + [rule met1_mcon_side]}]]
+            rect metal1 {*}$pad
+            lappend pads $pad
+        }
+        return [dict create diffusion [list $x0 $y0 $x1 $y1] \
+            columns $columns pads $pads]
+    }
+
+    # VIA1 AT A POINT
+    # A via1 centred on x y with metal1 and metal2 over it by the rule.
+    proc via1 {x y} {
+        set half [expr {[rule via1_width] / 2.0}]
+        set over [expr {$half + [rule met_via1_end]}]
+        rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        rect metal1 [expr {$x - $half}] [expr {$y - $over}] [expr {$x + $half}] [expr {$y + $over}]
+        rect metal2 [expr {$x - $half}] [expr {$y - $over}] [expr {$x + $half}] [expr {$y + $over}]
     }
 
     # RES_XHIGH_PO SEGMENT

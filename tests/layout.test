@@ -2,25 +2,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-
-# Runs the cell's drawing script in a scratch folder and returns the exit
-# status, standard error and whether the GDS was written.
-proc build_cell {cell {params {}}} {
-    global root magicrc
-    set out [makeDirectory scratch_$cell]
-    file delete -force {*}[glob -nocomplain -directory $out *]
-    set ::env(ATISR_CELL) $cell
-    set ::env(ATISR_PARAMS) $params
-    set ::env(ATISR_BUILD) $out
-    set status [catch {
-        exec magic -dnull -noconsole -rcfile $magicrc \
-            [file join $root layout build.tcl] </dev/null 2>@1
-    } output]
-    unset ::env(ATISR_CELL) ::env(ATISR_PARAMS) ::env(ATISR_BUILD)
-    set errors [join [lsearch -all -inline [split $output \n] "layout: *"] \n]
-    return [list $status $errors [file exists [file join $out gds $cell.gds]]]
-}
+source [file join $root tests magic.tcl]
 
 # Runs a few drawing commands in Magic on a scratch cell and returns the
 # exit status and the last line that the commands print.
@@ -70,6 +52,26 @@ test res_seg-length {res_seg takes another length} -body {
     build_cell res_seg {length 20.5}
 } -result {0 {} 1}
 
+test pair-builds {pair draws and writes its GDS} -body {
+    build_cell pair
+} -result {0 {} 1}
+
+test pair-ports {pair labels its gates, drains, tail and ring} -body {
+    mag_labels pair
+} -result {dn dp inn inp tail vss}
+
+test pair-eight {pair takes eight fingers a device} -body {
+    build_cell pair {fingers 8 width 5 length 0.5}
+} -result {0 {} 1}
+
+test mos_row-devices {rows of each drawn device build, short gates included} -body {
+    draw_scratch {
+        draw::mos_row nfet_01v8 0 0 0.42 0.15 {top bottom}
+        draw::mos_row pfet_01v8 0 4 2 0.5 {top none bottom}
+        dict get [draw::mos_row pfet_01v8_lvt 0 10 1 0.35 {top}] diffusion
+    }
+} -result {0 {0 10 1.35 11}}
+
 test mim_unit-builds {mim_unit draws and writes its GDS} -body {
     build_cell mim_unit
 } -result {0 {} 1}
@@ -87,6 +89,39 @@ test tap_ring-wider {a wider tap ring draws} -body {
 } -result {0 {-0.6 -0.6 6.6 4.6}}
 
 # BAD PARAMETERS
+test pair-fingers {a finger count that is not a multiple of 4 stops the build} -body {
+    build_cell pair {fingers 6}
+} -match glob -result {1 {*pair fingers 6 is not a multiple of 4*} 0}
+
+test pair-long {a pair gate 0.01 um over 1 um stops the build} -body {
+    build_cell pair {length 1.01}
+} -match glob -result {1 {*pair length 1.01 um is over 1.0 um*} 0}
+
+test mos_row-device {a device with no drawing stops the drawing} -body {
+    draw_scratch {draw::mos_row nfet_nokit 0 0 1 1 {top}}
+} -result {1 {draw: no drawing for device nfet_nokit}}
+
+test mos_row-narrow {a gate 0.01 um under the narrowest model stops the drawing} -body {
+    draw_scratch {draw::mos_row nfet_01v8 0 0 0.41 1 {top}}
+} -result {1 {draw: nfet_01v8 width 0.41 um is under 0.42 um}}
+
+test mos_row-short {gates 0.01 um under their minimum length stop the drawing} -body {
+    list [draw_scratch {draw::mos_row nfet_01v8 0 0 1 0.14 {top}}] \
+        [draw_scratch {draw::mos_row pfet_01v8_lvt 0 0 1 0.34 {top}}]
+} -result {{1 {draw: nfet_01v8 length 0.14 um is under 0.15 um}} {1 {draw: pfet_01v8_lvt length 0.34 um is under 0.35 um}}}
+
+test mos_row-side {a gate contact side that is not top, bottom or none stops the drawing} -body {
+    draw_scratch {draw::mos_row nfet_01v8 0 0 1 1 {top left}}
+} -result {1 {draw: gate contact side left is not top, bottom or none}}
+
+test mos_row-empty {a row with no gate stops the drawing} -body {
+    draw_scratch {draw::mos_row nfet_01v8 0 0 1 1 {}}
+} -result {1 {draw: a MOS row needs at least one gate}}
+
+test tap_ring-kind {a tap ring of an unknown kind stops the drawing} -body {
+    draw_scratch {draw::tap_ring 0 0 6 4 0.41 nwell}
+} -result {1 {draw: tap ring kind nwell is neither ptap nor ntap}}
+
 test tap_ring-narrow {a tap ring 0.01 um under its width stops the drawing} -body {
     draw_scratch {draw::tap_ring 0 0 6 4 0.40}
 } -result {1 {draw: tap ring width 0.40 um is under 0.41 um}}

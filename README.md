@@ -2,7 +2,7 @@
 
 Atisr sizes switched-resistor lossy integrators whose time constant is set by the duty cycle of a clock. We prove it on a single-ended Switched-2R integrator on SKY130, drawn by our own Magic Tcl and signed off with `signoff`.
 
-The project is at its first cells. The resistor segment and the MiM unit are drawn and pass the kit's DRC, LVS and extraction. The engine, the sizing, the op-amp, the switches and the integrator itself are not built yet, and every open item stands in `signoff/pending`.
+The project is at its first cells. The resistor segment, the MiM unit and the guarded input pair are drawn and pass the kit's DRC, LVS and extraction, and our own script checks the pair's guard ring. The engine, the sizing, the op-amp, the switches and the integrator itself are not built yet, and every open item stands in `signoff/pending`.
 
 ## Commands
 
@@ -11,7 +11,7 @@ On a fresh machine, from the project's root:
 | Command | Does |
 |---|---|
 | `make layout` | draws every cell with Magic and writes `build/mag/CELL.mag` and `build/gds/CELL.gds` |
-| `make check` | builds every layout, runs the tests, prints `signoff/pending` and runs `signoff run signoff/sw2r.toml` |
+| `make check` | builds every layout, checks the guard rings, runs the tests, prints `signoff/pending` and runs `signoff run signoff/sw2r.toml` |
 
 `make test` runs the tests alone and ends with the line `N passed, N failed`. A case that fails today and stays in is listed in `tests/misses` with its reason, and does not fail the run. CI runs `.ci/run`, which installs what the build uses and then runs `make check`.
 
@@ -27,14 +27,19 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | Netgen | LVS, through `signoff` | the machine's, or Debian's `netgen-lvs` where it is missing (Debian's `netgen` is an unrelated mesh generator) |
 | KLayout | the kit's DRC deck, through `signoff` | the machine's, or Debian's `klayout` |
 | tclsh 8.6 with tcltest and tcllib | the tool and its tests | Debian's `tcl` and `tcllib` |
+| Python with the `klayout` module | the guard-ring check (`layout/check_guards`) | the Python that `PYTHON_EXE` names, or PyPI's `klayout` in the system Python |
 
 The process kit is sky130A under `PDK_ROOT` (default `/opt/pdk`).
+
+## Guard rings
+
+`$PYTHON_EXE layout/check_guards GDS layout/guards CELL` checks that each guarded cell has a closed tap ring around all its gates, with licon and mcon within 1.0 um of every point of the ring, li1 between them, one metal1 shape over the ring's mcons, and the supply's label on that metal1. It follows metal1 only, so a ring tied to its pin through via1 and metal2 fails. `make check` runs it on every cell in `layout/guards`.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `layout/` | drawing procedures (`draw.tcl`), one drawing script a cell, and `build.tcl`, which Magic runs |
+| `layout/` | drawing procedures (`draw.tcl`), one drawing script a cell, `build.tcl` (which Magic runs), and the guard-ring check with its list of guarded cells (`check_guards`, `guards`) |
 | `cells/` | schematics of the cells as SPICE (hand-written for the leaf cells) |
 | `signoff/` | `sw2r.toml`, the locked `sw2r.limits.toml` and the pending list |
 | `tests/` | tcltest suites, `cases/`, `fixtures/` and `misses` |
