@@ -8,7 +8,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS = res_seg mim_unit pair
 GUARDED = pair
 
-.PHONY: all layout guards test check clean
+.PHONY: all layout guards test check doc clean
 
 all: layout
 
@@ -36,6 +36,12 @@ check: layout guards test
 	@cat signoff/pending
 	@echo "----"
 	signoff run signoff/sw2r.toml
+
+# DOCUMENTS
+doc: build/doc/figure6.svg
+
+build/doc/figure6.svg: doc/figure6.tcl lib/atisr/ramp.tcl
+	tclsh doc/figure6.tcl $@
 
 clean:
 	rm -rf build

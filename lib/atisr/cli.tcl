@@ -1,0 +1,175 @@
+namespace eval atisr::cli {
+
+    variable usage {usage:
+  atisr slopes -m M -T T -C C -R0 R0 -R1 R1 -R2 R2 [-k K] [-G G]
+  atisr slopes --sweep m -T T -C C -R0 R0 -R1 R1 -R2 R2 [-k K] [-G G]
+  atisr slopes --sweep T -m M -C C -R0 R0 -R1 R1 -R2 R2 [-k K] [-G G]
+  atisr table1
+Values take SPICE suffixes (10n, 3p, 2.5k, 1meg).}
+
+    # TABLE I CONDITIONS
+    variable table1 {T 10e-9 C 3e-12 R0 2500 R1 4000 R2 7000 k 1 G 1}
+    variable table1_duty {0.25 0.5 0.75}
+
+    proc number {name text} {
+        set suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+        if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} \
+                $text -> mantissa suffix]} {
+            error "atisr: $name \"$text\" is not a number"
+        }
+        if {$suffix eq ""} {
+            return [expr {double($mantissa)}]
+        }
+        return [expr {$mantissa * [dict get $suffixes [string tolower $suffix]]}]
+    }
+
+    # Reads -name value pairs into a dict. Every name in required must be
+    # given, and no name outside known.
+    proc options {arguments required known} {
+        set values [dict create]
+        set sweep ""
+        while {[llength $arguments] > 0} {
+            set arguments [lassign $arguments flag]
+            if {[llength $arguments] == 0} {
+                error "atisr: $flag has no value"
+            }
+            set arguments [lassign $arguments text]
+            if {$flag eq "--sweep"} {
+                if {$text ni {m T}} {
+                    error "atisr: --sweep takes m or T, not $text"
+                }
+                set sweep $text
+                continue
+            }
+            set name [string range $flag 1 end]
+            if {[string index $flag 0] ne "-" || $name ni $known} {
+                error "atisr: unknown option $flag"
+            }
+            dict set values $name [number $name $text]
+        }
+        if {$sweep ne ""} {
+            set required [lsearch -all -inline -not -exact $required $sweep]
+            if {[dict exists $values $sweep]} {
+                error "atisr: -$sweep is swept and cannot also be given"
+            }
+        }
+        foreach name $required {
+            if {![dict exists $values $name]} {
+                error "atisr: -$name is missing"
+            }
+        }
+        return [list $values $sweep]
+    }
+
+    proc slopes_at {values} {
+        dict with values {}
+        set one [atisr::ramp::one_r $m $T $C $R0 $k $G]
+        set two [atisr::ramp::two_r $m $T $C $R1 $R2 $k $G]
+        return [dict merge $one [dict remove $two R]]
+    }
+
+    # SLOPES
+    proc slopes {arguments} {
+        lassign [options $arguments {m T C R0 R1 R2} {m T C R0 R1 R2 k G}] values sweep
+        set values [dict merge {k 1.0 G 1.0} $values]
+        set k [dict get $values k]
+        if {$k == 0} {
+            error "atisr: k must not be zero"
+        }
+
+        if {$sweep eq ""} {
+            set result [slopes_at $values]
+            puts [format "m = %g, T = %g ns, C = %g pF, R0 = %g, R1 = %g, R2 = %g ohm, k = %g V/s, G = %g" \
+                [dict get $values m] [expr {[dict get $values T] * 1e9}] \
+                [expr {[dict get $values C] * 1e12}] [dict get $values R0] \
+                [dict get $values R1] [dict get $values R2] $k [dict get $values G]]
+            puts ""
+            puts [format "%-18s %12s" quantity value]
+            foreach {name key scale unit} {
+                a a 1e9 ns  b b 1e9 ns  c c 1e9 ns
+                S-1R s1r 1 {}  {S-2R low-R} s2r_low 1 {}  {S-2R high-R} s2r_high 1 {}
+            } {
+                if {$unit eq ""} {
+                    set value [expr {[dict get $result $key] / $k}]
+                    set label "$name / k"
+                } else {
+                    set value [expr {[dict get $result $key] * $scale}]
+                    set label "$name ($unit)"
+                }
+                puts [format "%-18s %12.4f" $label $value]
+            }
+            return
+        }
+
+        if {$sweep eq "m"} {
+            set points {}
+            for {set step 1} {$step <= 19} {incr step} {
+                lappend points [expr {$step * 0.05}]
+            }
+            puts [format "%-8s %10s %12s %12s" m S-1R S-2R_low S-2R_high]
+        } else {
+            set points {}
+            for {set step 1} {$step <= 40} {incr step} {
+                lappend points [expr {$step * 1e-9}]
+            }
+            puts [format "%-8s %10s %12s %12s" T_ns S-1R S-2R_low S-2R_high]
+        }
+        foreach point $points {
+            set result [slopes_at [dict replace $values $sweep $point]]
+            set shown [expr {$sweep eq "T" ? $point * 1e9 : $point}]
+            puts [format "%-8.4g %10.4f %12.4f %12.4f" $shown \
+                [expr {[dict get $result s1r] / $k}] \
+                [expr {[dict get $result s2r_low] / $k}] \
+                [expr {[dict get $result s2r_high] / $k}]]
+        }
+    }
+
+    # TABLE I
+    # The exact periodic solution, then the same with its decay factors at
+    # four decimals, which is the precision that reproduces the table.
+    proc table1 {arguments} {
+        variable table1
+        variable table1_duty
+        if {[llength $arguments] > 0} {
+            error "atisr: table1 takes no arguments"
+        }
+        puts "Table I conditions: C = 3 pF, R0 = 2.5 kohm, R1 = 4 kohm, R2 = 7 kohm, T = 10 ns, k = 1"
+        puts "m = [join $table1_duty {, }] for both integrators (the header's 0.43 and 0.56 do not fit the 1R column)"
+        puts ""
+        foreach {title digits} {{exact} {} {decay factors at four decimals} 4} {
+            puts "math column, $title"
+            puts [format "%-12s %8s %8s %8s" slope {*}$table1_duty]
+            set rows {s1r S-1R s2r_low {S-2R low-R} s2r_high {S-2R high-R}}
+            foreach {key name} $rows {
+                set line [format "%-12s" $name]
+                foreach m $table1_duty {
+                    dict with table1 {
+                        set one [atisr::ramp::one_r $m $T $C $R0 $k $G $digits]
+                        set two [atisr::ramp::two_r $m $T $C $R1 $R2 $k $G $digits]
+                    }
+                    set all [dict merge $one $two]
+                    append line [format " %8.[expr {$digits eq {} ? 4 : 3}]f" [dict get $all $key]]
+                }
+                puts $line
+            }
+            puts ""
+        }
+    }
+
+    proc main {arguments} {
+        variable usage
+        set arguments [lassign $arguments command]
+        if {[catch {
+            switch -- $command {
+                slopes {slopes $arguments}
+                table1 {table1 $arguments}
+                help - -h - --help {puts $usage}
+                default {error "atisr: unknown command \"$command\"\n$usage"}
+            }
+        } message]} {
+            puts stderr $message
+            return 1
+        }
+        return 0
+    }
+}

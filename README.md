@@ -2,7 +2,7 @@
 
 Atisr sizes switched-resistor lossy integrators whose time constant is set by the duty cycle of a clock. We prove it on a single-ended Switched-2R integrator on SKY130, drawn by our own Magic Tcl and signed off with `signoff`.
 
-The project is at its first cells. The resistor segment, the MiM unit and the guarded input pair are drawn and pass the kit's DRC, LVS and extraction, and our own script checks the pair's guard ring. The engine, the sizing, the op-amp, the switches and the integrator itself are not built yet, and every open item stands in `signoff/pending`.
+The ramp engine is coded, and the resistor segment, the MiM unit and the guarded input pair are drawn and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The ideal-switch decks, the sizing, the op-amp, the switches and the integrator itself are not built yet, and every open item stands in `signoff/pending`.
 
 ## Commands
 
@@ -13,9 +13,19 @@ On a fresh machine, from the project's root:
 | `make layout` | draws every cell with Magic and writes `build/mag/CELL.mag` and `build/gds/CELL.gds` |
 | `make check` | builds every layout, checks the guard rings, runs the tests, prints `signoff/pending` and runs `signoff run signoff/sw2r.toml` |
 
-`make test` runs the tests alone and ends with the line `N passed, N failed`. A case that fails today and stays in is listed in `tests/misses` with its reason, and does not fail the run. CI runs `.ci/run`, which installs what the build uses and then runs `make check`.
+`make doc` draws the slopes of the ramp analysis against m and T as `build/doc/figure6.svg`. `make test` runs the tests alone and ends with the line `N passed, N failed`. A case that fails today and stays in is listed in `tests/misses` with its reason, and does not fail the run. CI runs `.ci/run`, which installs what the build uses and then runs `make check`.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything which failed is on the pending list, and the block is not signed off then either.
+
+## The tool
+
+| Command | Prints |
+|---|---|
+| `bin/atisr slopes -m M -T T -C C -R0 R0 -R1 R1 -R2 R2 [-k K] [-G G]` | the offsets a, b and c and the slopes S-1R, S-2R low-R and S-2R high-R over k |
+| `bin/atisr slopes --sweep m ...` or `--sweep T ...` | the slopes against m (0.05 to 0.95) or T (1 to 40 ns) |
+| `bin/atisr table1` | the math column of Table I of the paper, exact and at the paper's precision |
+
+Values take SPICE suffixes (`10n`, `3p`, `2.5k`). The analysis and its findings on the paper's printed forms are in `doc/ramp_analysis.md`.
 
 ## Tools
 
@@ -40,6 +50,7 @@ The process kit is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 | Path | Contents |
 |---|---|
 | `layout/` | drawing procedures (`draw.tcl`), one drawing script a cell, `build.tcl` (which Magic runs), and the guard-ring check with its list of guarded cells (`check_guards`, `guards`) |
+| `bin/atisr`, `lib/atisr/` | the command and its Tcl package (the ramp engine so far) |
 | `cells/` | schematics of the cells as SPICE (hand-written for the leaf cells) |
 | `signoff/` | `sw2r.toml`, the locked `sw2r.limits.toml` and the pending list |
 | `tests/` | tcltest suites, `cases/`, `fixtures/` and `misses` |
