@@ -5,6 +5,8 @@ namespace eval atisr::cli {
   atisr slopes --sweep m -T T -C C -R0 R0 -R1 R1 -R2 R2 [-k K] [-G G]
   atisr slopes --sweep T -m M -C C -R0 R0 -R1 R1 -R2 R2 [-k K] [-G G]
   atisr table1
+  atisr deck table1 DIR
+  atisr deck run DIR
 Values take SPICE suffixes (10n, 3p, 2.5k, 1meg).}
 
     # TABLE I CONDITIONS
@@ -156,6 +158,44 @@ Values take SPICE suffixes (10n, 3p, 2.5k, 1meg).}
         }
     }
 
+    # IDEAL-SWITCH DECKS
+    proc cores {} {
+        if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+            return 2
+        }
+        return $count
+    }
+
+    proc deck {arguments} {
+        lassign $arguments action folder
+        if {[llength $arguments] != 2 || $action ni {table1 run}} {
+            error "atisr: deck takes table1 DIR or run DIR"
+        }
+        if {$action eq "table1"} {
+            foreach path [atisr::deck::table1 $folder] {
+                puts $path
+            }
+            return
+        }
+
+        set decks [lsort [glob -nocomplain -directory $folder *.sp]]
+        if {[llength $decks] == 0} {
+            error "atisr: no decks in $folder"
+        }
+        set logs [atisr::deck::run $decks [cores]]
+        puts [format "%-8s %-10s %10s %10s %9s" deck figure deck engine "diff (%)"]
+        foreach deck $decks {
+            set name [file rootname [file tail $deck]]
+            set engine [atisr::deck::engine $name]
+            set figures [atisr::deck::figures [dict get $logs $deck] [dict keys $engine]]
+            dict for {figure value} $engine {
+                set measured [dict get $figures $figure]
+                puts [format "%-8s %-10s %10.4f %10.4f %9.3f" $name $figure $measured $value \
+                    [expr {100 * ($measured / $value - 1)}]]
+            }
+        }
+    }
+
     proc main {arguments} {
         variable usage
         set arguments [lassign $arguments command]
@@ -163,6 +203,7 @@ Values take SPICE suffixes (10n, 3p, 2.5k, 1meg).}
             switch -- $command {
                 slopes {slopes $arguments}
                 table1 {table1 $arguments}
+                deck {deck $arguments}
                 help - -h - --help {puts $usage}
                 default {error "atisr: unknown command \"$command\"\n$usage"}
             }

@@ -1,0 +1,159 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require atisr
+
+# TABLE I SIM COLUMN
+set sim [dict create]
+set channel [open [file join $root tests fixtures table1.tsv]]
+foreach line [lrange [split [read $channel] \n] 3 end] {
+    if {$line eq ""} continue
+    lassign [split $line \t] slope column index value
+    if {$column eq "sim"} {
+        dict set sim $slope $index $value
+    }
+}
+close $channel
+
+set names {s1r S-1R s2r_low S-2R_low s2r_high S-2R_high}
+set decks_of {1 {s1r_25 s2r_25} 2 {s1r_50 s2r_50} 3 {s1r_75 s2r_75}}
+
+proc table_value {figure index} {
+    global sim names
+    return [dict get $sim [dict get $names $figure] $index]
+}
+
+# Runs decks on every core and returns the figures of each deck, or the
+# error that reading them gave.
+proc run_decks {folder options} {
+    set decks [atisr::deck::table1 $folder $options]
+    set logs [atisr::deck::run $decks [atisr::cli::cores]]
+    set results [dict create]
+    foreach deck $decks {
+        set name [file rootname [file tail $deck]]
+        if {[catch {atisr::deck::figures [dict get $logs $deck] [atisr::deck::expected $name]} figures]} {
+            dict set results $name [list error $figures]
+        } else {
+            dict set results $name $figures
+        }
+    }
+    return $results
+}
+
+set results [run_decks [makeDirectory decks_table1] {}]
+
+# DECKS AGAINST TABLE I AND THE ENGINE
+foreach index {1 2 3} m {0.25 0.5 0.75} {
+    foreach name [dict get $decks_of $index] {
+        foreach figure [atisr::deck::expected $name] {
+            test deck-sim-$name-$figure "$figure at m = $m lies within 1.5 % of Table I's sim column" -body {
+                set measured [dict get $results $name]
+                atisr::deck::compare $measured [dict create $figure [table_value $figure $index]] 0.015
+            } -result {}
+
+            test deck-engine-$name-$figure "$figure at m = $m lies within 0.1 % of the engine" -body {
+                set measured [dict get $results $name]
+                atisr::deck::compare $measured [dict create $figure [dict get [atisr::deck::engine $name] $figure]] 0.001
+            } -result {}
+        }
+    }
+}
+
+# PLANTED DECKS
+# The windows of the last two periods are exchanged between the phases,
+# so the low-R figure is taken in phase 2 and the high-R one in phase 1.
+test deck-swapped-windows {a deck with its phase windows swapped misses the engine} -body {
+    set windows {}
+    foreach period {60 61} {
+        lassign [atisr::deck::windows 0.5 10e-9 1e-12 $period] one two
+        lappend windows [list $two $one]
+    }
+    set folder [makeDirectory decks_swapped]
+    set deck [makeFile [atisr::deck::text 2r 0.5 10e-9 3e-12 {4000 7000} {} $windows] swapped.sp $folder]
+    set figures [atisr::deck::figures [dict get [atisr::deck::run [list $deck] 1] $deck] {s2r_low s2r_high}]
+    set off [atisr::deck::compare $figures [atisr::deck::engine s2r_50] 0.001]
+    list [llength $off] [expr {[dict get $figures s2r_low] < [dict get $figures s2r_high]}]
+} -result {6 1}
+
+test deck-short {decks that stop after three periods print no slopes} -body {
+    set short [run_decks [makeDirectory decks_short] {settle 3}]
+    set messages {}
+    dict for {name figures} $short {
+        lappend messages [lindex $figures 0] [string match "*has not settled*" [lindex $figures 1]]
+    }
+    lsort -unique $messages
+} -result {1 error}
+
+test deck-ngspice-fails {a deck that ngspice cannot run fails the run} -body {
+    set folder [makeDirectory decks_broken]
+    set deck [makeFile "broken deck\nr1 a 0\n.control\ntran 1n 10n\nquit 1\n.endc\n.end\n" broken.sp $folder]
+    catch {atisr::deck::run [list $deck] 1} message
+    set message
+} -result {atisr: ngspice failed on broken.sp}
+
+# READING FIGURES
+test deck-figures {figures are read from print lines} -body {
+    atisr::deck::figures "peak_s2r_low = 1.3 at= 6e-07\ns2r_low = 1.330717e+00\ns2r_high = 7.6e-01\n" {s2r_low s2r_high}
+} -result {s2r_low 1.330717e+00 s2r_high 7.6e-01}
+
+test deck-figures-garbled {a garbled figure line fails} -body {
+    catch {atisr::deck::figures "s2r_low = 1.33x\ns2r_high = 0.76\n" {s2r_low s2r_high}} message
+    set message
+} -result {atisr: cannot read s2r_low from "s2r_low = 1.33x"}
+
+test deck-figures-missing {a figure that the log lacks fails} -body {
+    catch {atisr::deck::figures "s2r_low = 1.33\n" {s2r_low s2r_high}} message
+    set message
+} -result {atisr: the deck printed no s2r_high}
+
+test deck-figures-empty {an empty log fails} -body {
+    catch {atisr::deck::figures "" {s1r}} message
+    set message
+} -result {atisr: the deck printed no s1r}
+
+test deck-figures-error {an error line in the log fails even with the figures printed} -body {
+    catch {atisr::deck::figures "Error: unknown node\ns1r = 2.37\n" {s1r}} message
+    set message
+} -result {atisr: the deck reports: Error: unknown node}
+
+# COMPARISON LIMITS
+test deck-compare-limit {a figure just inside its tolerance passes and one just past it fails, above and below} -body {
+    set reference {s1r 2.0}
+    list [atisr::deck::compare {s1r 2.0299} $reference 0.015] \
+        [atisr::deck::compare {s1r 2.0301} $reference 0.015] \
+        [atisr::deck::compare {s1r 1.9701} $reference 0.015] \
+        [atisr::deck::compare {s1r 1.9699} $reference 0.015]
+} -result {{} {s1r 2.0301 2.0} {} {s1r 1.9699 2.0}}
+
+test deck-compare-garbled {a measured figure that is not a number fails} -body {
+    catch {atisr::deck::compare {s1r 2.0e} {s1r 2.0} 0.015} message
+    set message
+} -result {atisr: s1r "2.0e" is not a number}
+
+test deck-compare-missing {a reference figure with no measured one fails} -body {
+    catch {atisr::deck::compare {s1r 2.0} {s2r_low 1.3} 0.015} message
+    set message
+} -result {atisr: no measured s2r_low to compare}
+
+# COMMAND LINE
+test deck-command {atisr deck table1 writes six decks, each with its title line} -body {
+    set folder [makeDirectory decks_command]
+    set status [catch {exec tclsh [file join $root bin atisr] deck table1 $folder} output]
+    set titles {}
+    foreach deck [lsort [glob -directory $folder *.sp]] {
+        set channel [open $deck]
+        gets $channel title
+        close $channel
+        lappend titles [lindex $title 0]
+    }
+    list $status [llength [split $output \n]] [lsort -unique $titles]
+} -result {0 6 {Switched-1R Switched-2R}}
+
+test deck-command-bad {atisr deck with a wrong action stops with a message} -body {
+    catch {exec tclsh [file join $root bin atisr] deck build /tmp} message
+    lindex [split $message \n] 0
+} -result {atisr: deck takes table1 DIR or run DIR}
+
+cleanupTests

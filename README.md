@@ -2,7 +2,7 @@
 
 Atisr sizes switched-resistor lossy integrators whose time constant is set by the duty cycle of a clock. We prove it on a single-ended Switched-2R integrator on SKY130, drawn by our own Magic Tcl and signed off with `signoff`.
 
-The ramp engine is coded, and the resistor segment, the MiM unit and the guarded input pair are drawn and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The ideal-switch decks, the sizing, the op-amp, the switches and the integrator itself are not built yet, and every open item stands in `signoff/pending`.
+The ramp engine is coded and its ideal-switch decks match the paper's simulations, and the resistor segment, the MiM unit and the guarded input pair are drawn and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The sizing, the op-amp, the switches and the integrator itself are not built yet, and every open item stands in `signoff/pending`.
 
 ## Commands
 
@@ -24,6 +24,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `bin/atisr slopes -m M -T T -C C -R0 R0 -R1 R1 -R2 R2 [-k K] [-G G]` | the offsets a, b and c and the slopes S-1R, S-2R low-R and S-2R high-R over k |
 | `bin/atisr slopes --sweep m ...` or `--sweep T ...` | the slopes against m (0.05 to 0.95) or T (1 to 40 ns) |
 | `bin/atisr table1` | the math column of Table I of the paper, exact and at the paper's precision |
+| `bin/atisr deck table1 DIR` | writes the ideal-switch ngspice decks of the Table I conditions into DIR |
+| `bin/atisr deck run DIR` | runs those decks and prints their slopes against the engine |
 
 Values take SPICE suffixes (`10n`, `3p`, `2.5k`). The analysis and its findings on the paper's printed forms are in `doc/ramp_analysis.md`.
 
@@ -50,7 +52,7 @@ The process kit is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 | Path | Contents |
 |---|---|
 | `layout/` | drawing procedures (`draw.tcl`), one drawing script a cell, `build.tcl` (which Magic runs), and the guard-ring check with its list of guarded cells (`check_guards`, `guards`) |
-| `bin/atisr`, `lib/atisr/` | the command and its Tcl package (the ramp engine so far) |
+| `bin/atisr`, `lib/atisr/` | the command and its Tcl package (the ramp engine and its decks so far) |
 | `cells/` | schematics of the cells as SPICE (hand-written for the leaf cells) |
 | `signoff/` | `sw2r.toml`, the locked `sw2r.limits.toml` and the pending list |
 | `tests/` | tcltest suites, `cases/`, `fixtures/` and `misses` |

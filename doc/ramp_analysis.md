@@ -69,6 +69,28 @@ The exact solution lies within 0.0005 of seven of the nine math entries. The oth
 
 The sizing uses the exact solution. The two exact entries that lie outside 0.0005 stay in the tests as listed misses (`ramp-table1-S-1R-1`, `ramp-table1-S-2R_low-1`).
 
+## Ideal-switch decks
+
+`bin/atisr deck table1 DIR` writes one ngspice deck for each Table I condition (Switched-1R and Switched-2R at m = 0.25, 0.5 and 0.75). Each deck drives the integrator with a ramp of 1 V/µs through ngspice switches (1 mΩ on, 1 TΩ off) into a VCVS op-amp with a gain of 1e6, and runs 62 clock periods at 1,000 steps a period. The slope is the capacitor current over C·k, taken from a zero-volt source in series with C, so that no numerical derivative is needed. The switches change at the middle of a 1 ps clock edge. Each window starts one edge after its phase begins and ends where the next edge starts, so the low-R and 1R maxima are taken at the start of phase 1 and the high-R maximum at the end of phase 2.
+
+Every figure is measured in the last two periods, and a deck prints its figures only where the two agree within 1e-4. A deck stopped short of the periodic steady state therefore prints an error line and no slope.
+
+`bin/atisr deck run DIR` runs the decks (one ngspice thread each, as many at once as there are cores) and prints them against the engine. The deck values below come from that command on the decks of `bin/atisr deck table1`:
+
+| Slope | m | Deck | Engine | Table I math | Table I sim | Deck against sim |
+|---|---|---|---|---|---|---|
+| S-1R | 0.25 | 4.5271 | 4.5277 | 4.527 | 4.518 | +0.20 % |
+| S-1R | 0.5 | 2.3699 | 2.3701 | 2.370 | 2.368 | +0.08 % |
+| S-1R | 0.75 | 1.5272 | 1.5273 | 1.527 | 1.526 | +0.08 % |
+| S-2R low-R | 0.25 | 1.5215 | 1.5215 | 1.521 | 1.520 | +0.10 % |
+| S-2R low-R | 0.5 | 1.3307 | 1.3308 | 1.331 | 1.330 | +0.05 % |
+| S-2R low-R | 0.75 | 1.1604 | 1.1604 | 1.160 | 1.160 | +0.03 % |
+| S-2R high-R | 0.25 | 0.8694 | 0.8694 | 0.869 | 0.867 | +0.28 % |
+| S-2R high-R | 0.5 | 0.7604 | 0.7604 | 0.760 | 0.755 | +0.72 % |
+| S-2R high-R | 0.75 | 0.6631 | 0.6631 | 0.663 | 0.656 | +1.08 % |
+
+The decks lie within 0.013 % of the engine and within 1.5 % of the sim column. `make test` holds both (`deck-engine-*` within 0.1 %, `deck-sim-*` within 1.5 %), and holds the measurement itself with a deck whose phase windows are swapped (it misses the engine), decks stopped after three periods (they print no slope), a deck that ngspice cannot run, and garbled, incomplete and empty logs.
+
 ## Limits
 
 The tests hold the engine to three hand values:
