@@ -24,6 +24,8 @@ namespace eval atisr::deck {
     # {R0} or {R1 R2}. A window of 0 takes the largest capacitor current
     # in the phase. A window above 0 takes the output's mean slope over
     # that long at the phase's start (low-R and 1R) or end (high-R).
+    # Note that ngspice keeps a measure to 7 digits, so the output
+    # difference resolves a window under about 1 ns poorly.
     proc text {kind m T C resistors {options {}} {phases {}}} {
         variable defaults
         set options [dict merge $defaults $options]

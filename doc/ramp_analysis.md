@@ -91,6 +91,17 @@ Every figure is measured in the last two periods, and a deck prints its figures 
 
 The decks lie within 0.013 % of the engine and within 1.5 % of the sim column. `make test` holds both (`deck-engine-*` within 0.1 %, `deck-sim-*` within 1.5 %), and holds the measurement itself with a deck whose phase windows are swapped (it misses the engine), decks stopped after three periods (they print no slope), a deck that ngspice cannot run, and garbled, incomplete and empty logs.
 
+## Why the sim column lies below the math column
+
+The sim column lies below the math column by up to 1.1 % (S-2R high-R at m = 0.75), and our decks, which follow the math, sit above it by the same amount. We ran the decks with other settings to find one that reproduces the sim column within 0.2 % (the study of the Table I simulation column, `tclsh studies/table1_sim/run.tcl`):
+
+- The measurement window. A mean slope over about 1 ns at the end of phase 2 brings high-R within 0.17 %, but the same window at the start of phase 1 puts S-1R 4.8 % and low-R 1.3 % low. A 0.05 ns window holds S-1R and low-R within 0.11 % and leaves high-R 1.0 % high.
+- The time step. From 10 to 1,000 steps a period the largest capacitor current moves S-1R by at most 0.05 % and does not move high-R.
+- Finite op-amp gain. 80 dB moves no figure by more than 0.02 %.
+- Switch edges. An edge of E acts like a mean over E, so 1 ns edges fit high-R only.
+
+No single setting fits all nine entries. A 0.05 ns mean for S-1R and low-R together with a 1 ns mean for high-R fits all nine within 0.17 %, which suggests that the paper's high-R figure was read over a coarser interval than the others, but the paper does not say how it took the slopes. The decks therefore keep the largest capacitor current, which matches the analysis.
+
 ## Limits
 
 The tests hold the engine to three hand values:
