@@ -37,7 +37,8 @@ exist in the project yet. Those items stand in ``signoff/pending``.
      - high
      - G is chosen by the sizing at the slow corner. G = 0.8 gives a
        0.60 V peak.
-     - spec:im3 at slow and a sizing test of G (not built yet)
+     - ``size-headroom-corner`` and ``size-headroom-swapped`` (the slow
+       corner sets G = 0.8), and spec:im3 at slow (not built yet)
    * - R3
      - The cutoff lands near 8.6 MHz at tt, outside 9.5 to 10.5 MHz. The
        switch counts twice in the T of Rin, Rfb and Ron, the gap costs
@@ -46,8 +47,9 @@ exist in the project yet. Those items stand in ``signoff/pending``.
      - high
      - The fc model carries 2·Ron, the gap, the dump and the closed loop,
        and aims at 10.0 MHz. gm1/Cc is raised to about 140 MHz.
-     - spec:cutoff, and the predicted fc against the tuning bench (not
-       built yet)
+     - ``size-cutoff-tt``, the predicted fc against a switched transient
+       of the schematic integrator (``tests/fc.test``), and spec:cutoff
+       (not built yet)
    * - R4
      - The tail_cut fault is not caught. The slew need was taken at
        m = 0.2 (47.5 V/µs) but the IM3 row runs at m = 0.5, where the
@@ -75,8 +77,9 @@ exist in the project yet. Those items stand in ``signoff/pending``.
      - medium
      - Switches are sized at the cold corner, R2/R1 = 2.3, and the dump
        and the gap are modelled. The cold corner is locked.
-     - spec:tuning_span at cold, and the switch on-resistance against a
-       DC run (not built yet)
+     - ``size-span-cold``, the switch on-resistance against a DC run
+       (``tests/switch.test``), and spec:tuning_span at cold (not built
+       yet)
    * - R7
      - The first corners did not span RC. The resistor temperature
        coefficient cancels the kit's resistor corner (R is 0.98 times
@@ -85,7 +88,9 @@ exist in the project yet. Those items stand in ``signoff/pending``.
      - medium
      - The extreme corners pair hot and cold with low passives. The
        other crossings are run once outside CI.
-     - the locked corners, and the crossing study (not built yet)
+     - the locked corners and the sizing, which takes the worst of them
+       for G, the span and the switch share (``size-worst-order``); the
+       crossing study is not built yet
    * - R8
      - [[rebuilt]] compared generated files with themselves, and a fault
        patch on a generated schematic would be overwritten by the fault's
@@ -125,8 +130,9 @@ exist in the project yet. Those items stand in ``signoff/pending``.
        than sign-off shows. This is the kit issue "ngspice does
        not apply tc1, tc2 to resistors with equation for r".
      - high
-     - The sizing must apply the model's coefficients in its own
-       predictions and size the trim, the swing and the output stage for
-       them. The kit's files cannot be changed here.
+     - The sizing applies the model's coefficients as a second
+       ("silicon") model beside the ngspice one and takes the worse of the
+       two for G and the span. The trim and the output stage must be sized
+       the same way. The kit's files cannot be changed here.
      - ``kit-xpo-temperature`` (a listed miss while the kit and ngspice
        behave so)

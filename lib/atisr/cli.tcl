@@ -7,6 +7,7 @@ namespace eval atisr::cli {
   atisr table1
   atisr deck table1 DIR
   atisr deck run DIR
+  atisr size DESIGN [-o SIZES]
 Values take SPICE suffixes (10n, 3p, 2.5k, 1meg).}
 
     # TABLE I CONDITIONS
@@ -196,6 +197,40 @@ Values take SPICE suffixes (10n, 3p, 2.5k, 1meg).}
         }
     }
 
+    # SIZING
+    # Everything is read and sized before anything is written, so a bad
+    # input leaves no file behind.
+    proc size {arguments} {
+        set output ""
+        set rest {}
+        while {[llength $arguments] > 0} {
+            set arguments [lassign $arguments word]
+            if {$word eq "-o"} {
+                if {[llength $arguments] == 0} {
+                    error "atisr: -o has no value"
+                }
+                set arguments [lassign $arguments output]
+            } elseif {[string index $word 0] eq "-"} {
+                error "atisr: unknown option $word"
+            } else {
+                lappend rest $word
+            }
+        }
+        if {[llength $rest] != 1} {
+            error "atisr: size takes one design file"
+        }
+        set path [lindex $rest 0]
+        set design [atisr::size::load_design $path]
+        set tech [atisr::size::load_tech $atisr::size::root [dict get $design kit]]
+        set result [atisr::size::run $design $tech]
+        if {$output eq ""} {
+            set output [file join build [dict get $design name] sizes.tcl]
+        }
+        puts [atisr::size::text $result $design]
+        atisr::size::write $result $output $path
+        puts "\nwrote $output"
+    }
+
     proc main {arguments} {
         variable usage
         set arguments [lassign $arguments command]
@@ -204,6 +239,7 @@ Values take SPICE suffixes (10n, 3p, 2.5k, 1meg).}
                 slopes {slopes $arguments}
                 table1 {table1 $arguments}
                 deck {deck $arguments}
+                size {size $arguments}
                 help - -h - --help {puts $usage}
                 default {error "atisr: unknown command \"$command\"\n$usage"}
             }

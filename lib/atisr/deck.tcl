@@ -222,7 +222,12 @@ namespace eval atisr::deck {
         while {[llength $pending] > 0 || $running > 0} {
             while {$running < $jobs && [llength $pending] > 0} {
                 set pending [lassign $pending deck]
-                set channel [open |[list ngspice -b $deck 2>@1] r]
+                # ngspice leaves files such as bsim4v5.out in its working
+                # folder, so each run starts in its deck's folder.
+                set here [pwd]
+                cd [file dirname [file normalize $deck]]
+                set channel [open |[list ngspice -b [file tail $deck] 2>@1] r]
+                cd $here
                 fconfigure $channel -blocking 0
                 fileevent $channel readable [list [namespace current]::collect $channel $deck]
                 dict set logs $deck ""

@@ -1,0 +1,45 @@
+# Switched-2R lossy integrator on SKY130
+dict set design name     sw2r
+dict set design kit      sky130
+dict set design topology switched_2r
+
+# FUNCTION
+dict set design fc_hz        10e6     ;# at the middle duty cycle, tt
+dict set design duty_middle  0.5
+dict set design duty_range   {0.2 0.8}
+dict set design clock_hz     100e6
+dict set design span_target  1.45     ;# fc(0.8)/fc(0.2) at the worst corner, row limit 1.4
+dict set design tones_hz     {5e6 6e6}
+dict set design tone_volts   0.4      ;# peak, each tone, at vin
+dict set design headroom     0.25     ;# output peak to either rail at the lowest vdd
+dict set design gain_min     0.5
+dict set design load_ohms    10e3
+dict set design load_farads  1e-12
+
+# MATCHING
+dict set design tau_sigma    0.0025   ;# design target, row limit 0.005
+
+# OP-AMP AND PARASITIC BUDGETS
+# The phase generator and the op-amp are not drawn yet, so the gap,
+# the op-amp bandwidth and the virtual-ground capacitance are budgets.
+dict set design gbw_hz       140e6
+dict set design vg_farads    0.3e-12
+dict set design gap_s        {tt 150e-12 slow 250e-12 cold 250e-12 fast 120e-12}
+
+# INTEGRATING CAPACITOR
+dict set design c_farads     3e-12
+dict set design mim_side_um  10.0
+
+# SWITCHES
+dict set design switch_length_um 0.15
+dict set design switch_share     0.25   ;# Ron (1 + G) / R1fb at the worst corner
+dict set design switch_step_um   10.0   ;# one finger
+dict set design ratio_max        4.0    ;# largest R2/R1 considered
+
+# CORNERS
+dict set design corners {
+    tt   {process tt vdd 1.80 temp 27  res nom cap nom}
+    slow {process ss vdd 1.71 temp 85  res low cap low}
+    cold {process ss vdd 1.71 temp -40 res low cap low}
+    fast {process ff vdd 1.89 temp 85  res low cap low}
+}

@@ -1,0 +1,618 @@
+namespace eval atisr::size {
+
+    variable pi [expr {acos(-1)}]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # DESIGN AND PROCESS FILES
+    variable design_keys {
+        name kit topology fc_hz duty_middle duty_range clock_hz span_target
+        tones_hz tone_volts headroom gain_min load_ohms load_farads tau_sigma
+        gbw_hz vg_farads gap_s c_farads mim_side_um switch_length_um
+        switch_share switch_step_um ratio_max corners
+    }
+    variable corner_keys {process vdd temp res cap}
+
+    proc load_design {path} {
+        variable design_keys
+        variable corner_keys
+        if {![file readable $path]} {
+            error "atisr: cannot read the design file $path"
+        }
+        set reader [interp create -safe]
+        set status [catch {
+            $reader eval {set design [dict create]}
+            set channel [open $path]
+            set text [read $channel]
+            close $channel
+            $reader eval $text
+            $reader eval {set design}
+        } design]
+        interp delete $reader
+        if {$status} {
+            error "atisr: the design file $path does not read: $design"
+        }
+        foreach key $design_keys {
+            if {![dict exists $design $key]} {
+                error "atisr: the design file $path has no $key"
+            }
+        }
+        dict for {key value} $design {
+            if {$key ni $design_keys} {
+                error "atisr: the design file $path has an unknown key $key"
+            }
+        }
+        foreach key {fc_hz duty_middle clock_hz span_target tone_volts headroom
+                gain_min load_ohms load_farads tau_sigma gbw_hz vg_farads c_farads
+                mim_side_um switch_length_um switch_share switch_step_um ratio_max} {
+            atisr::ramp::check $key [dict get $design $key]
+        }
+        lassign [dict get $design duty_range] low high
+        atisr::ramp::check "duty range low end" $low 0 1
+        atisr::ramp::check "duty range high end" $high $low 1
+        atisr::ramp::check duty_middle [dict get $design duty_middle] $low $high
+        foreach tone [dict get $design tones_hz] {
+            atisr::ramp::check tone $tone
+        }
+        if {[llength [dict get $design tones_hz]] != 2} {
+            error "atisr: tones_hz must hold two tones"
+        }
+        if {![dict exists $design corners tt]} {
+            error "atisr: the design has no tt corner"
+        }
+        dict for {corner values} [dict get $design corners] {
+            foreach key $corner_keys {
+                if {![dict exists $values $key]} {
+                    error "atisr: corner $corner has no $key"
+                }
+            }
+            if {[dict get $values process] ni {tt ss ff sf fs}} {
+                error "atisr: corner $corner has an unknown process [dict get $values process]"
+            }
+            foreach key {res cap} {
+                if {[dict get $values $key] ni {nom low high}} {
+                    error "atisr: corner $corner has an unknown $key corner [dict get $values $key]"
+                }
+            }
+            atisr::ramp::check "vdd of $corner" [dict get $values vdd]
+            if {![string is double -strict [dict get $values temp]]} {
+                error "atisr: corner $corner has a temperature that is not a number"
+            }
+            if {![dict exists $design gap_s $corner]} {
+                error "atisr: the design gives no gap for corner $corner"
+            }
+        }
+        dict for {corner gap} [dict get $design gap_s] {
+            if {![dict exists $design corners $corner]} {
+                error "atisr: gap given for an unknown corner $corner"
+            }
+            atisr::ramp::check "gap at $corner" $gap
+        }
+        return $design
+    }
+
+    proc load_tech {root kit} {
+        set path [file join $root tech $kit.tcl]
+        if {![regexp {^[a-z0-9_]+$} $kit] || ![file readable $path]} {
+            error "atisr: no process numbers for kit $kit (no tech/$kit.tcl)"
+        }
+        set tech [dict create]
+        source $path
+        foreach key {res_xhigh_po cap_mim_m3_1 switch} {
+            if {![dict exists $tech $key]} {
+                error "atisr: tech/$kit.tcl has no $key"
+            }
+        }
+        return $tech
+    }
+
+    # PASSIVES
+    # Model is "silicon" (every temperature coefficient of the kit's
+    # model) or "ngspice", which drops those of the res_xhigh_po body
+    # because its resistance is an expression there.
+    proc segment_ohms {tech corner width length model} {
+        set res [dict get $tech res_xhigh_po]
+        set sheet [dict get $res sheet [dict get $corner res]]
+        set delta [expr {[dict get $corner temp] - [dict get $res tnom]}]
+        lassign [dict get $res body_tc1] tc_a tc_b
+        set body_tc [expr {1 + ($tc_a + $tc_b * $sheet) * $delta + [dict get $res body_tc2] * $delta ** 2}]
+        set head_tc [expr {1 + [dict get $res head_tc1] * $delta + [dict get $res head_tc2] * $delta ** 2}]
+        if {$model eq "ngspice"} {
+            set body_tc 1.0
+        }
+        set weff [expr {$width - [dict get $res width_cut]}]
+        set body [expr {$sheet * ($length - [dict get $res length_cut]) / $weff * $body_tc}]
+        set head [expr {[dict get $res head_ohm_um] / ($weff + [dict get $res head_width])
+                        * [dict get $res head_factor [dict get $corner res]] * $head_tc}]
+        return [expr {$body + 2 * $head}]
+    }
+
+    # Length of a segment of the given resistance at the typical corner
+    # and 27 C, with the ngspice model.
+    proc segment_length {tech width ohms} {
+        set tt {res nom temp 27}
+        set low 0.5
+        set high 1000.0
+        if {$ohms <= [segment_ohms $tech $tt $width $low ngspice]} {
+            error "atisr: a segment of $ohms ohm is shorter than the kit allows"
+        }
+        for {set step 0} {$step < 60} {incr step} {
+            set middle [expr {($low + $high) / 2}]
+            if {[segment_ohms $tech $tt $width $middle ngspice] < $ohms} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        return [expr {round($high / 0.005) * 0.005}]
+    }
+
+    proc segment_substrate {tech corner width length} {
+        set res [dict get $tech res_xhigh_po]
+        return [expr {[dict get $res substrate_f_per_um2] * ($width - [dict get $res width_cut])
+                      * ($length + [dict get $res substrate_length_add])
+                      * [dict get $res substrate_factor [dict get $corner cap]]}]
+    }
+
+    proc mim_farads {tech corner side} {
+        set mim [dict get $tech cap_mim_m3_1]
+        set add [dict get $mim side_add [dict get $corner cap]]
+        return [expr {[dict get $mim f_per_um2 [dict get $corner cap]] * ($side + $add) ** 2}]
+    }
+
+    # SWITCHES
+    proc ron {tech corner wn wp} {
+        set name [expr {[dict exists $corner name] ? [dict get $corner name] : $corner}]
+        set switch [dict get $tech switch]
+        set conductance [expr {[dict get $switch nfet_01v8 g_per_um $name] * $wn
+                               + [dict get $switch pfet_01v8 g_per_um $name] * $wp}]
+        return [expr {1.0 / $conductance}]
+    }
+
+    proc switch_farads {tech corner wn wp} {
+        set name [dict get $corner name]
+        set switch [dict get $tech switch]
+        return [expr {[dict get $switch nfet_01v8 c_off_per_um $name] * $wn
+                      + [dict get $switch pfet_01v8 c_off_per_um $name] * $wp}]
+    }
+
+    # Key of the largest (max) or smallest (min) value of a dict.
+    proc worst {values pick} {
+        set chosen ""
+        dict for {key value} $values {
+            if {$chosen eq "" || ($pick eq "max" && $value > $best)
+                    || ($pick eq "min" && $value < $best)} {
+                set chosen $key
+                set best $value
+            }
+        }
+        if {$chosen eq ""} {
+            error "atisr: no values to pick the $pick of"
+        }
+        return $chosen
+    }
+
+    # CUTOFF MODEL
+    # The averaged integrator at one corner. Each set acts as
+    # Rfb + Ron (1 + Rfb / Rin) for the part of its phase that the gap
+    # leaves, and each floating x node dumps Cx (G vin + vout) / (1 + G)
+    # into the virtual ground once a period. The op-amp is a single pole
+    # at gbw (0 for an ideal one), loaded by the noise gain at vg.
+    proc cutoff {circuit name m {gbw {}}} {
+        variable pi
+        set clock [dict get $circuit clock]
+        set gap [dict get $circuit gaps $name]
+        set T [expr {1.0 / $clock}]
+        foreach key {R1in R1fb R2in R2fb} {
+            set $key [dict get $circuit resistors $name $key]
+        }
+        set on [dict get $circuit ron $name]
+        set duty1 [expr {$m - $gap / $T}]
+        set duty2 [expr {1 - $m - $gap / $T}]
+        if {$duty1 <= 0 || $duty2 <= 0} {
+            error "atisr: the gap leaves no conduction at m = $m"
+        }
+        set gain [expr {$R1fb / $R1in}]
+        set dump [expr {$clock * ([dict get $circuit cx $name 1] + [dict get $circuit cx $name 2])}]
+        set gf [expr {$duty1 / ($R1fb + $on * (1 + $R1fb / $R1in))
+                      + $duty2 / ($R2fb + $on * (1 + $R2fb / $R2in))
+                      + $dump / (1 + $gain)}]
+        set gi [expr {$gain * $gf}]
+        set c [dict get $circuit cint $name]
+        if {$gbw eq "" || $gbw == 0} {
+            return [expr {$gf / (2 * $pi * $c)}]
+        }
+        set wt [expr {2 * $pi * $gbw}]
+        set cvg [expr {$c + [dict get $circuit vg]}]
+        set low 0.0
+        set high [expr {10 * $gf / $c}]
+        for {set step 0} {$step < 80} {incr step} {
+            set w [expr {($low + $high) / 2}]
+            set real [expr {$gf - $w * $w * $cvg / $wt}]
+            set imag [expr {$w * ($c + ($gi + $gf) / $wt)}]
+            if {hypot($real, $imag) < sqrt(2) * $gf} {
+                set low $w
+            } else {
+                set high $w
+            }
+        }
+        return [expr {$low / (2 * $pi)}]
+    }
+
+    # CIRCUIT AT EVERY CORNER
+    # From a choice of sizes: gain as {fb in} segment counts a set, the
+    # R2/R1 ratio as {s q}, strings in parallel, segment length, switch
+    # width, and the MiM units of C.
+    proc circuit {design tech choice model} {
+        dict with choice {}
+        lassign $gain fb in
+        lassign $ratio s q
+        set counts [dict create R1fb [expr {$fb * $q}] R1in [expr {$in * $q}] \
+            R2fb [expr {$fb * $s}] R2in [expr {$in * $s}]]
+        set width 5.73
+        set circuit [dict create clock [dict get $design clock_hz] \
+            gaps [dict get $design gap_s] vg [dict get $design vg_farads] counts $counts]
+        dict for {name corner} [dict get $design corners] {
+            dict set corner name $name
+            set segment [segment_ohms $tech $corner $width $length $model]
+            set substrate [segment_substrate $tech $corner $width $length]
+            dict for {key count} $counts {
+                dict set circuit resistors $name $key [expr {$segment * $count / $parallel}]
+                dict set circuit substrate $name $key [expr {$substrate * $count * $parallel}]
+            }
+            dict set circuit ron $name [ron $tech $corner $switch $switch]
+            set junction [switch_farads $tech $corner $switch $switch]
+            # A resistor string whose end steps by dV gives up a third of
+            # its distributed charge C dV at that end.
+            foreach set {1 2} {
+                dict set circuit cx $name $set [expr {$junction
+                    + ([dict get $circuit substrate $name R${set}in]
+                       + [dict get $circuit substrate $name R${set}fb]) / 3.0}]
+            }
+            dict set circuit cint $name [expr {$units * [mim_farads $tech $corner [dict get $design mim_side_um]]}]
+        }
+        return $circuit
+    }
+
+    proc models {} {
+        return {ngspice silicon}
+    }
+
+    # Cutoff at every corner and both models for one duty cycle.
+    proc cutoffs {design tech choice m} {
+        set values [dict create]
+        foreach model [models] {
+            set circuit [circuit $design $tech $choice $model]
+            foreach name [dict keys [dict get $design corners]] {
+                dict set values "$name $model" [cutoff $circuit $name $m [dict get $design gbw_hz]]
+            }
+        }
+        return $values
+    }
+
+    proc spans {design tech choice} {
+        lassign [dict get $design duty_range] low high
+        set lows [cutoffs $design $tech $choice $low]
+        set highs [cutoffs $design $tech $choice $high]
+        set values [dict create]
+        dict for {key value} $lows {
+            dict set values $key [expr {[dict get $highs $key] / $value}]
+        }
+        return $values
+    }
+
+    # Fraction s/q (q up to 4) at or above value. Of those within 10 %
+    # of value the one with the fewest segments (s + q) is taken, because
+    # every segment adds two heads; otherwise the smallest fraction.
+    proc ratio_above {value} {
+        set best {}
+        set fewest {}
+        for {set q 1} {$q <= 4} {incr q} {
+            set s [expr {int(ceil($value * $q - 1e-9))}]
+            if {$best eq "" || $s * [lindex $best 1] < [lindex $best 0] * $q} {
+                set best [list $s $q]
+            }
+            if {$s <= 1.1 * $value * $q && ($fewest eq "" || $s + $q < [tcl::mathop::+ {*}$fewest])} {
+                set fewest [list $s $q]
+            }
+        }
+        return [expr {$fewest ne "" ? $fewest : $best}]
+    }
+
+    # Largest fraction fb/in (in up to 8, fb up to in) at or below value.
+    proc gain_below {value} {
+        set best {}
+        for {set in 1} {$in <= 8} {incr in} {
+            set fb [expr {min($in, int(floor($value * $in + 1e-9)))}]
+            if {$fb < 1} continue
+            if {$best eq "" || $fb * [lindex $best 1] > [lindex $best 0] * $in} {
+                set best [list $fb $in]
+            }
+        }
+        return $best
+    }
+
+    # LIMITS
+    # The spans at the largest ratio considered must reach the target at
+    # every corner.
+    proc span_reach {spans target ratio_max} {
+        set least [worst $spans min]
+        if {[dict get $spans $least] < $target} {
+            error [format "atisr: the span target %g is out of reach, R2/R1 = %g gives %.4f at %s" \
+                $target $ratio_max [dict get $spans $least] $least]
+        }
+    }
+
+    # The gain that the output headroom allows at the tightest corner must
+    # not fall under the design's minimum. Returns it with that corner.
+    proc gain_floor {allowed gain_min} {
+        set tightest [worst $allowed min]
+        set gain_max [dict get $allowed $tightest]
+        if {$gain_max < $gain_min} {
+            error [format "atisr: the output headroom allows G = %.3f at %s, under the minimum %g" \
+                $gain_max $tightest $gain_min]
+        }
+        return [list $gain_max $tightest]
+    }
+
+    # SIZING
+    proc run {design tech} {
+        variable pi
+        set tt [dict merge [dict get $design corners tt] {name tt}]
+        set side [dict get $design mim_side_um]
+        set units [expr {max(1, round([dict get $design c_farads] / [mim_farads $tech $tt $side]))}]
+        set mismatch [dict get $tech res_xhigh_po body_mismatch]
+        set sigma [dict get $design tau_sigma]
+        set target [dict get $design fc_hz]
+        set middle [dict get $design duty_middle]
+        set step [dict get $design switch_step_um]
+        set amplitude [dict get $design tone_volts]
+
+        set choice [dict create gain {1 1} ratio {7 3} parallel 1 length 10.0 \
+            switch [expr {4 * $step}] units $units]
+        for {set pass 0} {$pass < 30} {incr pass} {
+            set before $choice
+
+            # SEGMENT LENGTH FOR THE CUTOFF AT TT
+            # The cutoff falls with the length until the strings' own
+            # substrate capacitance, dumped every period, takes over, so
+            # the search walks up from short segments first.
+            set low 0.6
+            set high $low
+            while {1} {
+                dict set choice length $high
+                set circuit [circuit $design $tech $choice ngspice]
+                if {[cutoff $circuit tt $middle [dict get $design gbw_hz]] <= $target} break
+                set low $high
+                set high [expr {$high * 1.25}]
+                if {$high > 500} {
+                    error "atisr: no segment up to 500 um brings the cutoff down to $target Hz"
+                }
+            }
+            for {set search 0} {$search < 50} {incr search} {
+                set length [expr {($low + $high) / 2}]
+                dict set choice length $length
+                set circuit [circuit $design $tech $choice ngspice]
+                if {[cutoff $circuit tt $middle [dict get $design gbw_hz]] > $target} {
+                    set low $length
+                } else {
+                    set high $length
+                }
+            }
+            dict set choice length [expr {round($length / 0.005) * 0.005}]
+
+            # STRINGS IN PARALLEL FOR THE RATIO SIGMA
+            lassign [dict get $choice ratio] s q
+            lassign [dict get $choice gain] fb in
+            set need [expr {$mismatch ** 2 * (1 + double($q) / $s) / $sigma ** 2}]
+            set area [expr {$fb * $q * [dict get $choice parallel] * (5.73 - 0.056)
+                            * ([dict get $choice length] - 0.0592)}]
+            # At a fixed resistance the body area grows as the square of
+            # the strings in parallel, whatever the segments a string.
+            set parallel [dict get $choice parallel]
+            set wanted [expr {max(1, int(ceil($parallel * sqrt($need / $area) - 1e-6)))}]
+            if {$wanted != $parallel} {
+                dict set choice parallel $wanted
+                continue
+            }
+
+            # SWITCH WIDTH FOR ITS SHARE
+            set gain [expr {double($fb) / $in}]
+            set smallest {}
+            foreach model [models] {
+                set circuit [circuit $design $tech $choice $model]
+                dict for {name values} [dict get $circuit resistors] {
+                    lappend smallest [dict get $values R1fb]
+                }
+            }
+            set r1fb [tcl::mathfunc::min {*}$smallest]
+            set width $step
+            while {1} {
+                set shares {}
+                dict for {name corner} [dict get $design corners] {
+                    dict set corner name $name
+                    dict set shares $name [expr {[ron $tech $corner $width $width] * (1 + $gain) / $r1fb}]
+                }
+                if {[dict get $shares [worst $shares max]] <= [dict get $design switch_share]} break
+                set width [expr {$width + $step}]
+                if {$width > 1000} {
+                    error "atisr: no switch up to 1000 um meets the share [dict get $design switch_share]"
+                }
+            }
+            dict set choice switch $width
+
+            # RATIO FOR THE SPAN
+            set span_target [dict get $design span_target]
+            # The search keeps q, so R1 stays where the length put it.
+            lassign [dict get $choice ratio] s q
+            set trial [dict replace $choice ratio [list [expr {[dict get $design ratio_max] * $q}] $q]]
+            span_reach [spans $design $tech $trial] $span_target [dict get $design ratio_max]
+            set low 1.0
+            set high [dict get $design ratio_max]
+            for {set search 0} {$search < 40} {incr search} {
+                set r [expr {($low + $high) / 2}]
+                set spans [spans $design $tech [dict replace $choice ratio [list [expr {$r * $q}] $q]]]
+                if {[dict get $spans [worst $spans min]] < $span_target} {
+                    set low $r
+                } else {
+                    set high $r
+                }
+            }
+            dict set choice ratio [ratio_above $high]
+
+            # GAIN FOR THE OUTPUT HEADROOM
+            set allowed [dict create]
+            set cutoffs [cutoffs $design $tech $choice $middle]
+            dict for {key fc} $cutoffs {
+                set name [lindex $key 0]
+                set vdd [dict get $design corners $name vdd]
+                set response 0.0
+                foreach tone [dict get $design tones_hz] {
+                    set response [expr {$response + 1 / sqrt(1 + ($tone / $fc) ** 2)}]
+                }
+                dict set allowed $key [expr {($vdd / 2 - [dict get $design headroom]) / ($amplitude * $response)}]
+            }
+            set limit [gain_floor $allowed [dict get $design gain_min]]
+            dict set choice gain [gain_below [lindex $limit 0]]
+            dict set choice gain_limit $limit
+
+            if {$choice eq $before} break
+        }
+        if {$choice ne $before} {
+            error "atisr: the sizing did not settle in 30 passes"
+        }
+        return [report_dict $design $tech $choice]
+    }
+
+    # RESULT
+    proc report_dict {design tech choice} {
+        set duties {0.2 0.35 0.5 0.65 0.8}
+        lassign [dict get $design duty_range] low high
+        if {$low ni $duties} {lappend duties $low}
+        if {$high ni $duties} {lappend duties $high}
+        set duties [lsort -real $duties]
+        set gbw [dict get $design gbw_hz]
+        set width 5.73
+        set length [dict get $choice length]
+        set parallel [dict get $choice parallel]
+        set result [dict create design [dict get $design name] choice $choice]
+        lassign [dict get $choice gain] fb in
+        lassign [dict get $choice ratio] s q
+        dict set result G [expr {double($fb) / $in}]
+        dict set result ratio [expr {double($s) / $q}]
+        dict set result segment [dict create width $width length $length \
+            body_length [expr {$length - 0.16}]]
+
+        set ngspice [circuit $design $tech $choice ngspice]
+        set silicon [circuit $design $tech $choice silicon]
+        dict for {key count} [dict get $ngspice counts] {
+            set area [expr {$count * $parallel * $width * $length}]
+            dict set result resistors $key [dict create series $count parallel $parallel \
+                segments [expr {$count * $parallel}] ohms [dict get $ngspice resistors tt $key] \
+                body_um2 [format %.1f $area]]
+        }
+
+        # RATIO SIGMA FROM THE SEGMENTS
+        set res [dict get $tech res_xhigh_po]
+        set tt [dict merge [dict get $design corners tt] {name tt}]
+        set weff [expr {$width - [dict get $res width_cut]}]
+        set body [expr {[dict get $res sheet nom] * ($length - [dict get $res length_cut]) / $weff}]
+        set head [expr {[dict get $res head_ohm_um] / ($weff + [dict get $res head_width])}]
+        set segment_sigma [expr {sqrt(([dict get $res body_mismatch] * $body / sqrt($width * $length)) ** 2
+                                      + 2 * ([dict get $res head_mismatch] * $head / sqrt($width)) ** 2)
+                                 / ($body + 2 * $head)}]
+        set variance 0.0
+        foreach key {R1fb R2fb} {
+            set count [expr {[dict get $ngspice counts $key] * $parallel}]
+            set variance [expr {$variance + $segment_sigma ** 2 / $count}]
+        }
+        dict set result tau_ratio_sigma [expr {sqrt($variance)}]
+
+        set side [dict get $design mim_side_um]
+        dict set result C [dict create units [dict get $choice units] side_um $side \
+            farads [dict get $ngspice cint tt]]
+        dict set result switch [dict create device_n nfet_01v8 device_p pfet_01v8 \
+            wn [dict get $choice switch] wp [dict get $choice switch] l [dict get $design switch_length_um]]
+
+        dict for {name corner} [dict get $design corners] {
+            set on [dict get $ngspice ron $name]
+            dict set result corners $name ron $on
+            dict set result corners $name share [expr {$on * (1 + [dict get $result G])
+                / [dict get $ngspice resistors $name R1fb]}]
+            dict set result corners $name cx [dict get $ngspice cx $name]
+            foreach model [models] {
+                set circuit [set $model]
+                set values {}
+                foreach m $duties {
+                    lappend values $m [cutoff $circuit $name $m $gbw]
+                }
+                dict set result corners $name fc $model $values
+                dict set result corners $name span $model \
+                    [expr {[dict get $values $high] / [dict get $values $low]}]
+            }
+        }
+        set values {}
+        foreach m $duties {
+            lappend values $m [cutoff $ngspice tt $m 0]
+        }
+        dict set result fc_ideal_opamp_tt $values
+        dict set result gain_limit [dict get $choice gain_limit]
+        return $result
+    }
+
+    proc text {result design} {
+        set lines {}
+        set G [dict get $result G]
+        lassign [dict get $result gain_limit] gain_max limiting
+        lappend lines [format "Sizing of %s" [dict get $result design]] ""
+        lappend lines [format "G           %.3f (%s segments fb:in), headroom allows %.3f at %s" \
+            $G [join [dict get $result choice gain] :] $gain_max $limiting]
+        lappend lines [format "R2/R1       %.3f (%s)" [dict get $result ratio] [join [dict get $result choice ratio] /]]
+        lappend lines [format "segment     res_xhigh_po w = %.2f um, l = %.3f um (body %.3f um)" \
+            [dict get $result segment width] [dict get $result segment length] [dict get $result segment body_length]]
+        lappend lines [format "C           %d MiM units of %.1f um, %.3f pF at tt" \
+            [dict get $result C units] [dict get $result C side_um] [expr {[dict get $result C farads] * 1e12}]]
+        lappend lines [format "switches    nfet_01v8 %.1f um, pfet_01v8 %.1f um, l = %.2f um" \
+            [dict get $result switch wn] [dict get $result switch wp] [dict get $result switch l]]
+        lappend lines [format "tau ratio   sigma %.3f %% (design target %.3f %%)" \
+            [expr {100 * [dict get $result tau_ratio_sigma]}] [expr {100 * [dict get $design tau_sigma]}]]
+        lappend lines "" [format "%-6s %8s %8s %10s %10s" resistor series parallel "ohm (tt)" "body um2"]
+        foreach key {R1fb R1in R2fb R2in} {
+            set values [dict get $result resistors $key]
+            lappend lines [format "%-6s %8d %8d %10.1f %10.1f" $key [dict get $values series] \
+                [dict get $values parallel] [dict get $values ohms] [dict get $values body_um2]]
+        }
+        lappend lines "" "Cutoff (MHz) against m, op-amp at [format %g [expr {[dict get $design gbw_hz] / 1e6}]] MHz.\
+            ngspice drops the res_xhigh_po body temperature coefficient, silicon keeps it."
+        set duties [dict keys [dict get $result fc_ideal_opamp_tt]]
+        set header [format "%-6s %-8s %6s %6s" corner model "Ron" share]
+        foreach m $duties {
+            append header [format " %7s" "m=$m"]
+        }
+        append header [format " %6s" span]
+        lappend lines $header
+        dict for {name values} [dict get $result corners] {
+            foreach model [models] {
+                set line [format "%-6s %-8s %6.0f %6.3f" $name $model [dict get $values ron] [dict get $values share]]
+                foreach {m fc} [dict get $values fc $model] {
+                    append line [format " %7.3f" [expr {$fc / 1e6}]]
+                }
+                append line [format " %6.3f" [dict get $values span $model]]
+                lappend lines $line
+            }
+        }
+        set line [format "%-6s %-8s %6s %6s" tt ideal "" ""]
+        foreach {m fc} [dict get $result fc_ideal_opamp_tt] {
+            append line [format " %7.3f" [expr {$fc / 1e6}]]
+        }
+        lappend lines $line "(ideal: the same circuit with an ideal op-amp)"
+        return [join $lines \n]
+    }
+
+    proc write {result path design_path} {
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts $channel "# written by atisr size from $design_path"
+        puts $channel [list set sizes $result]
+        close $channel
+    }
+}

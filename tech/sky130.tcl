@@ -1,0 +1,70 @@
+# Process numbers that the sizing uses. File names are those of the kit's
+# combined ngspice library, $PDK_ROOT/sky130A/libs.tech/combined.
+dict set tech kit sky130
+
+# RES_XHIGH_PO
+# continuous/models_resistors.spice, subcircuit sky130_fd_pr__res_xhigh_po,
+# and continuous/parameters_res_{nom,low,high}.spice
+dict set tech res_xhigh_po {
+    widths      {0.35 0.69 1.41 2.85 5.73}
+    sheet       {nom 2000.0 low 1700.0 high 2300.0}
+    length_cut  0.0592
+    width_cut   0.056
+    head_ohm_um 188.2
+    head_width  1.41
+    head_factor {nom 1.0 low 0.875 high 1.125}
+    body_tc1    {-1.47e-3 -5e-7}
+    body_tc2    2.7e-6
+    head_tc1    -4.3e-4
+    head_tc2    -1.3e-5
+    tnom        25.0
+    body_mismatch 4.64e-2
+    head_mismatch 6.3e-2
+    substrate_f_per_um2 1.06e-16
+    substrate_length_add 2.08
+    substrate_factor {nom 1.0 low 0.81 high 1.19}
+}
+# sheet is sw_sky130_fd_pr__res_xhigh_po_rs (ohm/sq). The body is
+# sheet (l - length_cut) / (w - width_cut), each head
+# head_ohm_um / (w - width_cut + head_width) times sw_poly_head_res
+# (head_factor). body_tc1 is {a b} for tc1 = a + b sheet. The mismatch
+# terms are sw_mm_sky130_fd_pr__res_xhigh_po and
+# sw_mm_sky130_fd_pr__res_generic_po_head (models_global.spice), over
+# sqrt(w l) and sqrt(w). The substrate capacitance is
+# sky130_fd_pr__model__parasitic__cap_p2ps (models_capacitors.spice), over
+# (w - width_cut) (l + substrate_length_add), half at each end, times
+# sw_fox_poly_cap (parameters_cap_*.spice).
+
+# CAP_MIM_M3_1
+# continuous/models_capacitors.spice, subcircuit sky130_fd_pr__cap_mim_m3_1,
+# and continuous/parameters_cap_{nom,low,high}.spice
+dict set tech cap_mim_m3_1 {
+    f_per_um2 {nom 2.0e-15 low 1.78e-15 high 2.23e-15}
+    side_add  {nom 0.15 low 0.055 high 0.245}
+    mismatch  4.7e-3
+}
+# f_per_um2 is sw_cap_mim_ca, side_add is sw_cap_mim_dw in um, and the
+# capacitance is f_per_um2 (w + side_add) (l + side_add). mismatch is
+# sw_mm_cmim (models_global.spice) over sqrt of the area.
+
+# SWITCH DEVICES
+# sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 (continuous/
+# models_fet.spice, through the tt, ss and ff sections of sky130.lib.spice),
+# as tech/characterise/run.tcl measures them: one 10 um finger at
+# l = 0.15 um with both ends at vdd/2, the gate on and the body at its
+# rail. g_per_um is the on-conductance over the width, c_off_per_um the
+# capacitance of one end with the device off and ad = as = 0.29 W. Note
+# that both devices are barely on at vdd/2, so g does not scale with the
+# width of a single wide device (up to 7 % off at 40 um); a switch is
+# therefore drawn as 10 um fingers.
+dict set tech switch {
+    finger_um 10.0
+    nfet_01v8 {l 0.15 diffusion 0.29
+        g_per_um     {tt 1.3400e-04 slow 7.2812e-05 cold 2.3256e-05 fast 2.5572e-04}
+        c_off_per_um {tt 6.9976e-16 slow 7.7192e-16 cold 7.5589e-16 fast 6.3436e-16}
+        vth          {tt 0.8505 slow 0.8315 cold 0.9166 fast 0.7943}}
+    pfet_01v8 {l 0.15 diffusion 0.29
+        g_per_um     {tt 9.9568e-06 slow 1.1388e-05 cold 1.1141e-07 fast 6.5323e-05}
+        c_off_per_um {tt 4.6302e-16 slow 4.9688e-16 cold 4.8172e-16 fast 4.3731e-16}
+        vth          {tt 0.9416 slow 0.8905 cold 1.1104 fast 0.7591}}
+}

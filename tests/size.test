@@ -1,0 +1,198 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require atisr
+
+set design_path [file join $root designs sw2r.tcl]
+set tech [atisr::size::load_tech $root sky130]
+set folder [makeDirectory sizing]
+
+# Runs atisr size on a design file and returns the exit status, the
+# output and whether the sizes file was written.
+proc size {design} {
+    global root folder
+    set sizes [file join $folder sizes.tcl]
+    file delete $sizes
+    set status [catch {exec tclsh [file join $root bin atisr] size $design -o $sizes 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    return [list $status $output [file exists $sizes]]
+}
+
+# A copy of the design file with lines replaced (pattern and text pairs)
+# or appended.
+proc variant {name args} {
+    global design_path folder
+    set channel [open $design_path]
+    set text [read $channel]
+    close $channel
+    foreach {pattern replacement} $args {
+        if {![regsub -line $pattern $text $replacement text]} {
+            append text "$replacement\n"
+        }
+    }
+    return [makeFile $text $name.tcl $folder]
+}
+
+# THE PROOF BLOCK
+lassign [size $design_path] status output written
+set sizes {}
+if {$written} {
+    source [file join $folder sizes.tcl]
+}
+
+test size-runs {atisr size sizes the proof block and writes its sizes} -body {
+    list $status $written [lindex [split [string trim $output] \n] end]
+} -match glob -result {0 1 {wrote */sizes.tcl}}
+
+test size-prints {the table names G, R2/R1, the segment, C and the switches} -body {
+    set found {}
+    foreach label {G R2/R1 segment C switches {tau ratio} R1fb R2in {tt     ngspice} {cold   silicon}} {
+        lappend found [expr {[string first $label $output] >= 0}]
+    }
+    lsort -unique $found
+} -result 1
+
+test size-cutoff-tt {the predicted cutoff at m = 0.5 and tt is 10.0 MHz} -body {
+    set fc [dict get $sizes corners tt fc ngspice 0.5]
+    expr {abs($fc / 10e6 - 1) < 0.005 ? "ok" : $fc}
+} -result ok
+
+test size-span-cold {the predicted span at the cold corner is at least 1.45 in both models} -body {
+    list [expr {[dict get $sizes corners cold span ngspice] >= 1.45}] \
+        [expr {[dict get $sizes corners cold span silicon] >= 1.45}]
+} -result {1 1}
+
+test size-gain {G is 0.8 and the two sets share it exactly} -body {
+    set counts {}
+    foreach key {R1fb R1in R2fb R2in} {
+        lappend counts [dict get $sizes resistors $key series]
+    }
+    lassign $counts fb1 in1 fb2 in2
+    list [dict get $sizes G] [expr {$fb1 * $in2 == $fb2 * $in1}]
+} -result {0.8 1}
+
+test size-sigma {the tau-ratio sigma estimate meets the design target} -body {
+    expr {[dict get $sizes tau_ratio_sigma] <= 0.0025}
+} -result 1
+
+test size-headroom-corner {the slow corner with the resistor temperature coefficient sets the gain} -body {
+    lindex [dict get $sizes gain_limit] 1
+} -result {slow silicon}
+
+# HAND VALUES
+test size-segment-hand {a segment gives rs (l - 0.0592)/(w - 0.056) plus two heads at tt} -body {
+    set ohms [atisr::size::segment_ohms $tech {res nom temp 25} 5.73 10.0 silicon]
+    set hand [expr {2000.0 * 9.9408 / 5.674 + 2 * 188.2 / 7.084}]
+    expr {abs($ohms - $hand) < 1e-6}
+} -result 1
+
+test size-segment-temperature {at 85 C the silicon body falls by its tc and the ngspice body does not} -body {
+    set corner {res low temp 85}
+    set silicon [atisr::size::segment_ohms $tech $corner 5.73 10.0 silicon]
+    set ngspice [atisr::size::segment_ohms $tech $corner 5.73 10.0 ngspice]
+    set tc1 [expr {-1.47e-3 - 5e-7 * 1700}]
+    set body [expr {1700.0 * 9.9408 / 5.674}]
+    set head [expr {2 * 188.2 / 7.084 * 0.875 * (1 - 4.3e-4 * 60 - 1.3e-5 * 3600)}]
+    list [expr {abs($silicon - ($body * (1 + $tc1 * 60 + 2.7e-6 * 3600) + $head)) < 1e-6}] \
+        [expr {abs($ngspice - ($body + $head)) < 1e-6}]
+} -result {1 1}
+
+test size-mim-hand {a 10 um MiM unit gives ca (10 + dw)^2 at each corner} -body {
+    list [expr {abs([atisr::size::mim_farads $tech {cap nom} 10.0] / (2.0e-15 * 10.15 ** 2) - 1) < 1e-12}] \
+        [expr {abs([atisr::size::mim_farads $tech {cap low} 10.0] / (1.78e-15 * 10.055 ** 2) - 1) < 1e-12}]
+} -result {1 1}
+
+test size-cutoff-hand {with no switch, gap or dump and an ideal op-amp the cutoff is 1/(2 pi Reff C)} -body {
+    set circuit [dict create clock 100e6 gaps {tt 0} vg 0 \
+        resistors {tt {R1fb 4000.0 R1in 5000.0 R2fb 7000.0 R2in 8750.0}} \
+        ron {tt 0.0} cx {tt {1 0.0 2 0.0}} cint {tt 3e-12}]
+    set fc [atisr::size::cutoff $circuit tt 0.5 0]
+    set hand [expr {(0.5 / 4000 + 0.5 / 7000) / (2 * acos(-1) * 3e-12)}]
+    expr {abs($fc / $hand - 1) < 1e-12}
+} -result 1
+
+# With a one-pole op-amp the denominator is Gf (1 + s b + s^2 a), where
+# tau = C / Gf, a = tau / wt and b = tau + (1 + G) / wt, and |D| = sqrt 2 Gf
+# is a quadratic in w^2.
+test size-cutoff-opamp {a 70 MHz op-amp at G = 0.8 lowers a 9.95 MHz cutoff to the quadratic's root} -body {
+    set pi [expr {acos(-1)}]
+    set R [expr {1 / (2 * $pi * 3e-12 * 9.95e6)}]
+    set circuit [dict create clock 100e6 gaps {tt 0} vg 0 \
+        resistors [list tt [list R1fb $R R1in [expr {$R / 0.8}] R2fb $R R2in [expr {$R / 0.8}]]] \
+        ron {tt 0.0} cx {tt {1 0.0 2 0.0}} cint {tt 3e-12}]
+    set fc [atisr::size::cutoff $circuit tt 0.5 70e6]
+    set tau [expr {3e-12 * $R}]
+    set wt [expr {2 * $pi * 70e6}]
+    set a [expr {$tau / $wt}]
+    set b [expr {$tau + 1.8 / $wt}]
+    set p [expr {$b ** 2 - 2 * $a}]
+    set x [expr {(-$p + sqrt($p ** 2 + 4 * $a ** 2)) / (2 * $a ** 2)}]
+    set hand [expr {sqrt($x) / (2 * $pi)}]
+    list [format %.2f [expr {$fc / 1e6}]] [expr {abs($fc / $hand - 1) < 1e-9}]
+} -result {8.70 1}
+
+# WORST CORNER
+test size-worst-order {the worst pick follows the values in either order} -body {
+    list [atisr::size::worst {a 1.0 b 2.0} max] [atisr::size::worst {a 2.0 b 1.0} max] \
+        [atisr::size::worst {a 1.0 b 2.0} min] [atisr::size::worst {a 2.0 b 1.0} min]
+} -result {b a a b}
+
+test size-worst-empty {a pick over no values fails} -body {
+    catch {atisr::size::worst {} max} message
+    set message
+} -result {atisr: no values to pick the max of}
+
+test size-headroom-swapped {with the supplies of slow and fast exchanged the fast corner sets the gain} -body {
+    set path [variant swapped {^(    slow \{process ss vdd )1\.71} {\11.89} \
+        {^(    fast \{process ff vdd )1\.89} {\11.71}]
+    lassign [size $path] status output
+    list $status [regexp {headroom allows [0-9.]+ at (\w+ \w+)} $output -> corner] $corner
+} -result {0 1 {fast silicon}}
+
+# LIMITS
+test size-span-limit {the span check fails just past the reachable span and passes just inside} -body {
+    set spans {tt 1.50 cold 1.4200}
+    list [catch {atisr::size::span_reach $spans 1.4201 4} message] $message \
+        [catch {atisr::size::span_reach $spans 1.4199 4}]
+} -result {1 {atisr: the span target 1.4201 is out of reach, R2/R1 = 4 gives 1.4200 at cold} 0}
+
+test size-gain-limit {the headroom check fails just under the minimum gain and passes just above} -body {
+    list [catch {atisr::size::gain_floor {slow 0.4999 tt 0.9} 0.5} message] $message \
+        [atisr::size::gain_floor {slow 0.5001 tt 0.9} 0.5]
+} -result {1 {atisr: the output headroom allows G = 0.500 at slow, under the minimum 0.5} {0.5001 slow}}
+
+test size-span-unreachable {a span target past what m = 0.2 to 0.8 allows stops the sizing and writes nothing} -body {
+    lassign [size [variant span {^dict set design span_target .*$} {dict set design span_target 3.9}]] status output written
+    list $status [string match "atisr: the span target 3.9 is out of reach*" $output] $written
+} -result {1 1 0}
+
+test size-headroom-short {a headroom that leaves no gain stops the sizing and writes nothing} -body {
+    lassign [size [variant headroom {^dict set design headroom .*$} {dict set design headroom 0.7}]] status output written
+    list $status [string match "atisr: the output headroom allows G = *under the minimum 0.5" $output] $written
+} -result {1 1 0}
+
+# BAD INPUTS
+foreach {name changes message} {
+    kit         {{^dict set design kit .*$} {dict set design kit nokit}} {atisr: no process numbers for kit nokit (no tech/nokit.tcl)}
+    missing-key {{^dict set design fc_hz .*$} {}} {atisr: the design file * has no fc_hz}
+    unknown-key {{^$} {dict set design colour blue}} {atisr: the design file * has an unknown key colour}
+    garbled     {{^dict set design clock_hz .*$} {dict set design clock_hz 100MHz}} {atisr: clock_hz "100MHz" is not a number}
+    syntax      {{^dict set design clock_hz .*$} {dict set design clock_hz "100e6}} {atisr: the design file * does not read*}
+    duty        {{^dict set design duty_range .*$} {dict set design duty_range {0.2 1.0}}} {atisr: duty range high end = 1.0 must lie between 0.2 and 1}
+    corner      {{^dict set design gap_s .*$} {dict set design gap_s {tt 150e-12 slow 250e-12 cold 250e-12 fast 120e-12 hot 1e-10}}} {atisr: gap given for an unknown corner hot}
+    process     {{^(    cold \{process )ss} {\1xx}} {atisr: corner cold has an unknown process xx}
+} {
+    test size-bad-$name "a bad design ($name) stops the sizing with a message and writes nothing" -body {
+        lassign [size [variant bad_$name {*}$changes]] status output written
+        list $status [string match $message $output] $written
+    } -result {1 1 0}
+}
+
+test size-no-file {a missing design file stops the sizing and writes nothing} -body {
+    lassign [size [file join $folder nofile.tcl]] status output written
+    list $status $output $written
+} -match glob -result {1 {atisr: cannot read the design file */nofile.tcl} 0}
+
+cleanupTests

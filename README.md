@@ -2,7 +2,7 @@
 
 Atisr sizes switched-resistor lossy integrators whose time constant is set by the duty cycle of a clock. We prove it on a single-ended Switched-2R integrator on SKY130, drawn by our own Magic Tcl and signed off with `signoff`.
 
-The ramp engine is coded and its ideal-switch decks match the paper's simulations, and the resistor segment, the MiM unit and the guarded input pair are drawn and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The sizing, the op-amp, the switches and the integrator itself are not built yet, and every open item stands in `signoff/pending`.
+The ramp engine is coded and its ideal-switch decks match the paper's simulations. The tool sizes the integrator's gain, resistors, capacitor and switches. The resistor segment, the MiM unit and the guarded input pair are drawn and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The op-amp sizing, the netlists, the op-amp, the switches and the integrator itself are not built yet, and every open item stands in `signoff/pending`.
 
 ## Commands
 
@@ -26,8 +26,9 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `bin/atisr table1` | the math column of Table I of the paper, exact and at the paper's precision |
 | `bin/atisr deck table1 DIR` | writes the ideal-switch ngspice decks of the Table I conditions into DIR |
 | `bin/atisr deck run DIR` | runs those decks and prints their slopes against the engine |
+| `bin/atisr size DESIGN [-o SIZES]` | sizes G, the resistor sets, C and the switches, prints the predicted cutoff and span at every corner, and writes `build/NAME/sizes.tcl` |
 
-Values take SPICE suffixes (`10n`, `3p`, `2.5k`). The analysis and its findings on the paper's printed forms are in `doc/ramp_analysis.md`.
+Values take SPICE suffixes (`10n`, `3p`, `2.5k`). The analysis and its findings on the paper's printed forms are in `doc/ramp_analysis.md`, and the sizing in `doc/sizing.md`.
 
 ## Tools
 
@@ -52,7 +53,9 @@ The process kit is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 | Path | Contents |
 |---|---|
 | `layout/` | drawing procedures (`draw.tcl`), one drawing script a cell, `build.tcl` (which Magic runs), and the guard-ring check with its list of guarded cells (`check_guards`, `guards`) |
-| `bin/atisr`, `lib/atisr/` | the command and its Tcl package (the ramp engine and its decks so far) |
+| `bin/atisr`, `lib/atisr/` | the command and its Tcl package (ramp engine, decks, sizing) |
+| `designs/sw2r.tcl` | the proof block's design inputs |
+| `tech/sky130.tcl`, `tech/characterise/` | the process numbers that the sizing uses, each cited to the kit's model files, and the runs that measure the switch devices |
 | `cells/` | schematics of the cells as SPICE (hand-written for the leaf cells) |
 | `signoff/` | `sw2r.toml`, the locked `sw2r.limits.toml` and the pending list |
 | `tests/` | tcltest suites, `cases/`, `fixtures/` and `misses` |
