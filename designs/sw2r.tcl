@@ -36,6 +36,18 @@ dict set design switch_share     0.25   ;# Ron (1 + G) / R1fb at the worst corne
 dict set design switch_step_um   10.0   ;# one finger
 dict set design ratio_max        4.0    ;# largest R2/R1 considered
 
+# OP-AMP
+# Cc is a budget for the phase margin, and the bias, class-AB control and
+# output quiescent currents are budgets until the op-amp is drawn.
+dict set design cc_farads             1e-12
+dict set design offset_3sigma_mv      3.0    ;# by design, row limit 5
+dict set design mirror_gm_ratio       1.0    ;# at most, as the mirror runs at low overdrive
+dict set design class_ab_margin       1.5
+dict set design bias_amps             40e-6
+dict set design class_ab_amps         80e-6
+dict set design output_quiescent_amps 200e-6
+dict set design driver_factor         2.0    ;# phase logic and buffers over the switch gates
+
 # CORNERS
 dict set design corners {
     tt   {process tt vdd 1.80 temp 27  res nom cap nom}

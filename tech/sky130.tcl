@@ -68,3 +68,31 @@ dict set tech switch {
         c_off_per_um {tt 4.6302e-16 slow 4.9688e-16 cold 4.8172e-16 fast 4.3731e-16}
         vth          {tt 0.9416 slow 0.8905 cold 1.1104 fast 0.7591}}
 }
+
+# OP-AMP DEVICES
+# As tech/characterise/opamp/run.tcl measures and reads them. avt_mv_um is
+# the sigma of the threshold difference of a pair times sqrt(W L), that is
+# sqrt 2 times sw_mm_vth0_sky130_fd_pr__nfet_01v8 (3.356e-3 V um) and
+# sw_mm_vth0_sky130_fd_pr__pfet_01v8 (5.856e-3 V um) of
+# continuous/models_global.spice, which are per device. cox is from toxe
+# and epsrox of the model cards, and cgg is a measured 10/0.15 device in
+# strong inversion with its overlap and fringe, which a clock driver also
+# charges. The gm/Id table is of a 40/1 nfet_01v8 with its source 0.25 V
+# above its body, at drain currents of 30, 60 and 90 uA.
+dict set tech opamp {
+    avt_mv_um     {nfet_01v8 4.746 pfet_01v8 8.282}
+    cox_f_per_um2 {nfet_01v8 8.3248e-15 pfet_01v8 8.1634e-15}
+    cgg_f_per_um2 {nfet_01v8 1.0105e-14 pfet_01v8 9.0416e-15}
+    pair_gm_over_id {
+        tt   {30e-6 18.54 60e-6 15.62 90e-6 13.69}
+        slow {30e-6 16.49 60e-6 13.99 90e-6 12.28}
+        cold {30e-6 21.34 60e-6 17.99 90e-6 15.81}
+        fast {30e-6 16.58 60e-6 14.12 90e-6 12.43}
+    }
+    pair_vgs {
+        tt   {30e-6 0.6913 60e-6 0.7319 90e-6 0.7597}
+        slow {30e-6 0.6761 60e-6 0.7216 90e-6 0.7525}
+        cold {30e-6 0.7473 60e-6 0.7826 90e-6 0.8067}
+        fast {30e-6 0.6440 60e-6 0.6891 90e-6 0.7198}
+    }
+}
