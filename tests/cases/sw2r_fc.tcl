@@ -1,0 +1,195 @@
+namespace eval sw2r_fc {
+
+    # diffusion is the drawn source and drain length (um) that the switch
+    # capacitance in tech/sky130.tcl assumes.
+    variable defaults {
+        clock 100e6 vdd 1.8 temp 27 edge 20e-12 amplitude 10e-3
+        settle 200e-9 window 2e-6 max_step 1e-9 reltol 1e-4 gain 1e5
+        load_ohms 10e3 load_farads 1e-12 finger 10.0 diffusion 0.29 steady 2e-3
+    }
+
+    variable ends {
+        R1in {vin x1} R1fb {vout x1} R2in {vin x2} R2fb {vout x2}
+    }
+
+    proc number {value} {
+        return [format %.9g $value]
+    }
+
+    proc whole {value} {
+        return [expr {abs($value - round($value)) < 1e-6}]
+    }
+
+    # Pulse source of a clock phase that is high from rise to fall, both
+    # taken at the middle of the edge and within one period. A phase that
+    # wraps over the period is written as a low pulse, so that it starts
+    # high.
+    proc phase {name rise fall T edge vdd} {
+        if {$rise < $fall} {
+            set levels [list 0 $vdd]
+        } else {
+            lassign [list $fall $rise] rise fall
+            set levels [list $vdd 0]
+        }
+        return "v$name $name 0 pulse($levels [number [expr {$rise - $edge / 2}]] [number $edge] [number $edge] [number [expr {$fall - $rise - $edge}]] [number $T])"
+    }
+
+    # Returns the deck of the Switched-2R integrator at tt for the sizes
+    # that atisr size writes, at duty cycle m and input frequency fin, with
+    # gap seconds between the phases at both ends.
+    proc deck {sizes m fin gap {options {}}} {
+        variable defaults
+        variable ends
+        global env
+        set options [dict merge $defaults $options]
+        dict with options {}
+        atisr::ramp::check m $m 0 1
+        atisr::ramp::check "input frequency" $fin
+        atisr::ramp::check gap $gap
+        if {![info exists env(PDK_ROOT)]} {
+            error "sw2r_fc: PDK_ROOT must name the folder that holds sky130A"
+        }
+        set T [expr {1.0 / $clock}]
+        set half [expr {$window / 2}]
+        foreach {what value} [list "input periods" [expr {$half * $fin}] "clock periods" [expr {$half * $clock}]] {
+            if {![whole $value] || round($value) < 1} {
+                error "sw2r_fc: half the window holds [number $value] $what, not a whole number"
+            }
+        }
+        if {$m * $T - $gap <= $edge || (1 - $m) * $T - $gap <= $edge} {
+            error "sw2r_fc: the gap leaves no conduction at m = $m"
+        }
+        set vcm [expr {$vdd / 2}]
+        set stop [expr {$settle + $window}]
+
+        set lines [list "Switched-2R lossy integrator at tt, m = $m, fin = [number $fin] Hz" \
+            ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
+            ".temp $temp"]
+
+        # The default reltol of 1e-3 scatters the gain by up to 0.3 %,
+        # because the 10 mV signal rides on charges set by 0.9 V. At 1e-4
+        # and a 1 ns step the gain lies within 0.05 % of runs at 5 ps.
+        lappend lines ".option reltol=[number $reltol]" \
+            "" "* SUPPLIES" \
+            "vdd vdd 0 $vdd" \
+            "vcm vcm 0 [number $vcm]" \
+            "vin vin vcm sin(0 [number $amplitude] [number $fin])"
+
+        lappend lines "" "* RESISTORS"
+        dict for {name pins} $ends {
+            lassign $pins from to
+            set series [dict get $sizes resistors $name series]
+            set parallel [dict get $sizes resistors $name parallel]
+            set label [string tolower $name]
+            for {set string 1} {$string <= $parallel} {incr string} {
+                set node $from
+                for {set segment 1} {$segment <= $series} {incr segment} {
+                    set next [expr {$segment == $series ? $to : "${label}_${string}_$segment"}]
+                    lappend lines "x${label}_${string}_$segment $node $next 0 sky130_fd_pr__res_xhigh_po_5p73 l=[dict get $sizes segment length]"
+                    set node $next
+                }
+            }
+        }
+
+        lappend lines "" "* SWITCHES"
+        set length [dict get $sizes switch l]
+        set area [number [expr {$diffusion * $finger}]]
+        set perimeter [number [expr {2 * ($finger + $diffusion)}]]
+        foreach set {1 2} {
+            foreach type {n p} gate [list phi$set phi${set}b] body {0 vdd} {
+                set fingers [expr {[dict get $sizes switch w$type] / $finger}]
+                if {![whole $fingers] || round($fingers) < 1} {
+                    error "sw2r_fc: w$type = [dict get $sizes switch w$type] um is not a whole number of $finger um fingers"
+                }
+                for {set index 1} {$index <= round($fingers)} {incr index} {
+                    lappend lines "xs$set${type}_$index x$set $gate vg $body sky130_fd_pr__${type}fet_01v8 w=$finger l=$length ad=$area as=$area pd=$perimeter ps=$perimeter"
+                }
+            }
+        }
+
+        lappend lines "" "* INTEGRATOR"
+        set side [dict get $sizes C side_um]
+        for {set unit 1} {$unit <= [dict get $sizes C units]} {incr unit} {
+            lappend lines "xc_$unit vg vout sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+        }
+        lappend lines "eamp vout vcm vcm vg [number $gain]" \
+            "rload vout vcm [number $load_ohms]" \
+            "cload vout vcm [number $load_farads]"
+
+        # Place the start of the run in the middle of phase 2, so that set 2
+        # conducts at the operating point and no edge falls at time 0. With
+        # both sets open, vg would have no DC path.
+        lappend lines "" "* PHASES"
+        set start [expr {((1 - $m) * $T + $gap) / 2}]
+        foreach {name rise fall} [list \
+                phi1 $start [expr {$start + $m * $T - $gap}] \
+                phi2 [expr {$start + $m * $T}] [expr {$start - $gap}]] {
+            lappend lines [phase $name $rise $fall $T $edge $vdd] \
+                [phase ${name}b $fall $rise $T $edge $vdd]
+        }
+
+        lappend lines "" "* DFT PRODUCTS"
+        foreach signal {in out} node {vin vout} {
+            foreach part {sin cos} {
+                lappend lines "b${signal}_$part ${signal}_$part 0 v=(v($node)-v(vcm))*${part}(2*pi*[number $fin]*time)"
+            }
+        }
+
+        lappend lines "" ".control" "set num_threads=1" \
+            "save in_sin in_cos out_sin out_cos" \
+            "tran [number $max_step] [number $stop] 0 [number $max_step]"
+
+        # One bin for each half of the window, and the gain of the whole
+        # window is printed only when the halves agree. Numerical noise
+        # keeps them up to 0.05 % apart after settling, so steady is 0.2 %.
+        foreach suffix {_first _second} from [list $settle [expr {$settle + $half}]] {
+            set to [expr {$from + $half}]
+            foreach signal {in out} {
+                foreach part {sin cos} {
+                    lappend lines "meas tran ${signal}_$part$suffix integ v(${signal}_$part) from=[number $from] to=[number $to]"
+                }
+            }
+            lappend lines "let gain$suffix = sqrt(out_sin$suffix^2 + out_cos$suffix^2) / sqrt(in_sin$suffix^2 + in_cos$suffix^2)"
+        }
+        set sums {}
+        foreach signal {in out} {
+            set squares {}
+            foreach part {sin cos} {
+                lappend squares "(${signal}_${part}_first + ${signal}_${part}_second)^2"
+            }
+            lappend sums "sqrt([join $squares { + }])"
+        }
+        # ngspice takes > in a control line as an output redirect, so the
+        # comparison is written gt.
+        lappend lines "let gain = [lindex $sums 1] / [lindex $sums 0]" \
+            "let unsettled = abs(gain_second - gain_first) gt [number $steady] * gain" \
+            "if unsettled" "echo \"error: the gain has not settled\"" "else" \
+            "print gain_first" "print gain_second" "print gain" "end" \
+            "quit" ".endc" ".end"
+        return "[join $lines \n]\n"
+    }
+
+    # The gain that a deck's log prints, which must be a positive number.
+    proc gain {log} {
+        set gain [dict get [atisr::deck::figures $log gain] gain]
+        if {$gain <= 0} {
+            error "sw2r_fc: the deck printed a gain of $gain"
+        }
+        return $gain
+    }
+
+    # Returns {G fc} of G / sqrt(1 + (f / fc)^2) through the gains at two
+    # frequencies, low first.
+    proc fit {low low_gain high high_gain} {
+        set square 0
+        if {$high > $low && $high_gain > 0 && $low_gain > $high_gain} {
+            set ratio [expr {($low_gain / $high_gain) ** 2}]
+            set square [expr {($high ** 2 - $ratio * $low ** 2) / ($ratio - 1)}]
+        }
+        if {$square <= 0} {
+            error "sw2r_fc: gains $low_gain at $low Hz and $high_gain at $high Hz fit no first-order low-pass"
+        }
+        set fc [expr {sqrt($square)}]
+        return [list [expr {$low_gain * sqrt(1 + ($low / $fc) ** 2)}] $fc]
+    }
+}
