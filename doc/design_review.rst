@@ -5,7 +5,7 @@ The plan of the Switched-2R proof block was read by reviewers who had no
 part in it and who had only the requirements and the plan. Each finding
 below came with a failing case worked through with the kit's models. The
 plan was fixed for every one, and no limit was eased. A second reading of
-the plan added R9, and its simulation found R10.
+the plan added R9, and the simulations of the sizing found R10 to R12.
 
 "Not built yet" means that the part which the test or run covers does not
 exist in the project yet. Those items stand in ``signoff/pending``.
@@ -28,8 +28,9 @@ exist in the project yet. Those items stand in ``signoff/pending``.
      - Class-AB output stage sized for 1.5 times the peak at the slow
        corner, and G = 0.8. The sizing computes the peak with Cc and the
        open set included.
-     - spec:im3 at slow, and a sizing test against the schematic
-       integrator with an ideal op-amp (not built yet)
+     - ``opamp-peak-worst``, ``opamp-peak-order`` and the peak against a
+       two-tone transient of the schematic integrator with an ideal op-amp
+       (``tests/slew.test``); spec:im3 at slow is not built yet
    * - R2
      - With G = 1 the output peak at the slow corner (fc 15.6 MHz) is
        0.75 V, which leaves 0.10 V to each rail where an output device
@@ -59,7 +60,9 @@ exist in the project yet. Those items stand in ``signoff/pending``.
      - The tool prints the need at the row's m for the sine input. The
        fault cuts the tail below that need, about a quarter of the sized
        tail, because 40 % gave −49.1 to −51.5 dBc in a schematic run.
-     - [[fault]] tail_cut, failing spec:im3 (not built yet)
+     - ``opamp-need-order`` and ``opamp-flag-limit`` (the need at m = 0.5
+       for the sine tones, and the flag just under it); [[fault]]
+       tail_cut, failing spec:im3, is not built yet
    * - R5
      - Meeting the offset budget with a low mirror gm ratio (below 0.5)
        runs the mirror at 0.26 V overdrive or more, and the output driver
@@ -68,7 +71,9 @@ exist in the project yet. Those items stand in ``signoff/pending``.
      - high
      - The mirror meets its offset share by area, about 160 µm² per
        device at a gm ratio near 1.
-     - spec:offset and spec:im3 at every corner (not built yet)
+     - ``opamp-offset-hand`` and the 40-sample Monte Carlo at the sized
+       areas (``tests/offset.test``); spec:offset and spec:im3 at every
+       corner are not built yet
    * - R6
      - A 20/40 µm transmission gate at vcm measures 329 Ω at tt but
        2.1 kΩ at ss, −40 °C and 1.71 V. Sized at tt, the span at that
@@ -136,3 +141,27 @@ exist in the project yet. Those items stand in ``signoff/pending``.
        the same way. The kit's files cannot be changed here.
      - ``kit-xpo-temperature`` (a listed miss while the kit and ngspice
        behave so)
+   * - R11
+     - The offset budget takes the kit's sw_mm_vth0 (3.36 mV·µm for
+       nfet_01v8, 5.86 mV·µm for pfet_01v8) as the Avt of a pair. The kit
+       gives it for one device, and its own note puts the difference of
+       two devices at √2 times that, so a 40 µm² pair and a 160 µm² mirror
+       give a 3σ offset of 3.0 mV at a gm ratio of 1, not the 2.1 mV of
+       the plan's arithmetic.
+     - medium
+     - The process numbers carry the pair's Avt (4.75 and 8.28 mV·µm),
+       and the sizing takes the areas from it (45 µm² and 137 µm² for a
+       3.0 mV 3σ target).
+     - ``offset-tech-avt``, and the Monte Carlo at the sized areas
+       (``offset-mc-estimate``)
+   * - R12
+     - A 20/6 µm pfet_01v8 mirror needs 1.79 V of Vsg at 60 µA, more than
+       the 1.71 V supply of the slow and cold corners, because the
+       device's threshold is near 1.05 V at that length. A 20/8 µm mirror
+       puts the diode node below the tail and the pair in triode.
+     - high
+     - The mirror's area is kept and its shape made wide and short (80/2
+       µm needs 1.23 V at tt). The op-amp's drawing must hold the mirror's
+       Vsg under the supply less the pair's headroom at the cold corner.
+     - the op-amp device characterisation (``tech/characterise/opamp``);
+       the op-amp bench is not built yet
