@@ -1,4 +1,6 @@
 set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname [file dirname $here]] lib]
+package require atisr
 if {[info exists env(PDK_ROOT)]} {
     set pdk $env(PDK_ROOT)
 } else {
@@ -17,34 +19,8 @@ set corners {
 set devices {nfet_01v8 n pfet_01v8 p}
 set diffusion 0.29
 
-# Starts ngspice on every deck, never more than jobs at once, and returns
-# the figures that each one prints as "name = number".
-proc run_decks {decks jobs} {
-    set figures [dict create]
-    set running {}
-    foreach {corner deck} $decks {
-        if {[llength $running] >= 2 * $jobs} {
-            set running [lassign $running first channel]
-            dict set figures $first [collect $first $channel]
-        }
-        lappend running $corner [open |[list ngspice -b $deck 2>@1] r]
-    }
-    foreach {corner channel} $running {
-        dict set figures $corner [collect $corner $channel]
-    }
-    return $figures
-}
-
-proc collect {corner channel} {
-    global folder
-    set output [read $channel]
-    set failed [catch {close $channel} message]
-    set log [open [file join $folder $corner.log] w]
-    puts -nonewline $log $output
-    close $log
-    if {$failed} {
-        error "ngspice failed at $corner: $message"
-    }
+# Every "name = number" line of one log.
+proc figures {output} {
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
@@ -82,10 +58,15 @@ dict for {corner bias} $corners {
     lappend decks $corner $deck
 }
 
-# ngspice writes its BSIM4 parameter warnings to bsim4v5.out in the
-# working folder, so the runs start from the run folder.
-cd $folder
-set figures [run_decks $decks $jobs]
+set logs [atisr::deck::run [dict values $decks] $jobs]
+set figures [dict create]
+dict for {corner deck} $decks {
+    set log [dict get $logs $deck]
+    set channel [open [file join $folder $corner.log] w]
+    puts -nonewline $channel $log
+    close $channel
+    dict set figures $corner [figures $log]
+}
 
 # PER-WIDTH FIGURES
 set switch [dict create]

@@ -1,4 +1,6 @@
 set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname [file dirname [file dirname $here]]] lib]
+package require atisr
 if {[info exists env(PDK_ROOT)]} {
     set pdk $env(PDK_ROOT)
 } else {
@@ -24,37 +26,6 @@ set groups {
     mirror      {device pfet_01v8 w 20 l 6   tag p6  mismatch p1}
     long_mirror {device pfet_01v8 w 20 l 8   tag {}  mismatch p2}
     wide_mirror {device pfet_01v8 w 80 l 2   tag p2  mismatch p3}
-}
-
-# Starts ngspice on every deck, never more than jobs at once, and returns
-# the output of each.
-proc run_decks {decks jobs} {
-    set outputs [dict create]
-    set running {}
-    foreach {name deck} $decks {
-        if {[llength $running] >= 2 * $jobs} {
-            set running [lassign $running first channel]
-            dict set outputs $first [collect $first $channel]
-        }
-        lappend running $name [open |[list ngspice -b $deck 2>@1] r]
-    }
-    foreach {name channel} $running {
-        dict set outputs $name [collect $name $channel]
-    }
-    return $outputs
-}
-
-proc collect {name channel} {
-    global folder
-    set output [read $channel]
-    set failed [catch {close $channel} message]
-    set log [open [file join $folder $name.log] w]
-    puts -nonewline $log $output
-    close $log
-    if {$failed} {
-        error "ngspice failed on $name: $message"
-    }
-    return $output
 }
 
 proc figures {output} {
@@ -166,10 +137,15 @@ puts -nonewline $channel $text
 close $channel
 lappend decks mismatch $deck
 
-# ngspice writes its BSIM4 parameter warnings to bsim4v5.out in the
-# working folder, so the runs start from the run folder.
-cd $folder
-set outputs [run_decks $decks $jobs]
+set logs [atisr::deck::run [dict values $decks] $jobs]
+set outputs [dict create]
+dict for {name deck} $decks {
+    set log [dict get $logs $deck]
+    set channel [open [file join $folder $name.log] w]
+    puts -nonewline $channel $log
+    close $channel
+    dict set outputs $name $log
+}
 
 # BIAS POINTS
 set figures [dict create]
