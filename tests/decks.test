@@ -118,6 +118,10 @@ test deck-figures-error {an error line in the log fails even with the figures pr
     set message
 } -result {atisr: the deck reports: Error: unknown node}
 
+test deck-printed {every name = number line is read and other lines are left} -body {
+    atisr::deck::printed "ron = 3.2e+02\nNo. of Data Rows : 1\nvth = 0.85 at= 1\ngm = -1.5e-3\n"
+} -result {ron 3.2e+02 gm -1.5e-3}
+
 # COMPARISON LIMITS
 test deck-compare-limit {a figure just inside its tolerance passes and one just past it fails, above and below} -body {
     set reference {s1r 2.0}

@@ -185,6 +185,18 @@ namespace eval atisr::deck {
         return [dict keys [engine $name]]
     }
 
+    # Every "name = number" line of a log, for runs whose figures are not
+    # known ahead.
+    proc printed {log} {
+        set figures [dict create]
+        foreach line [split $log \n] {
+            if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
+                dict set figures $name $value
+            }
+        }
+        return $figures
+    }
+
     # FIGURES FROM A RUN
     # Every "name = number" line of the log is a figure. A line that names
     # a figure but does not parse, an error line, or a figure that is

@@ -19,17 +19,6 @@ set corners {
 set devices {nfet_01v8 n pfet_01v8 p}
 set diffusion 0.29
 
-# Every "name = number" line of one log.
-proc figures {output} {
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
 proc figure {figures corner name} {
     if {![dict exists $figures $corner $name]} {
         error "no $name in the ngspice output at $corner"
@@ -65,7 +54,7 @@ dict for {corner deck} $decks {
     set channel [open [file join $folder $corner.log] w]
     puts -nonewline $channel $log
     close $channel
-    dict set figures $corner [figures $log]
+    dict set figures $corner [atisr::deck::printed $log]
 }
 
 # PER-WIDTH FIGURES

@@ -28,16 +28,6 @@ set groups {
     wide_mirror {device pfet_01v8 w 80 l 2   tag p2  mismatch p3}
 }
 
-proc figures {output} {
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
 proc figure {figures corner name} {
     if {![dict exists $figures $corner $name]} {
         error "no $name in the ngspice output at $corner"
@@ -150,7 +140,7 @@ dict for {name deck} $decks {
 # BIAS POINTS
 set figures [dict create]
 foreach corner [dict keys $corners] {
-    dict set figures $corner [figures [dict get $outputs $corner]]
+    dict set figures $corner [atisr::deck::printed [dict get $outputs $corner]]
 }
 set bias [dict create]
 dict for {group entry} $groups {
