@@ -103,6 +103,11 @@ test deck-figures-garbled {a garbled figure line fails} -body {
     set message
 } -result {atisr: cannot read s2r_low from "s2r_low = 1.33x"}
 
+test deck-figures-nan {a figure of nan or inf fails} -body {
+    list [catch {atisr::deck::figures "s1r = nan\n" {s1r}} first] $first \
+        [catch {atisr::deck::compare {s1r inf} {s1r 2.0} 0.015} second] $second
+} -result {1 {atisr: cannot read s1r from "s1r = nan"} 1 {atisr: s1r "inf" is not a number}}
+
 test deck-figures-missing {a figure that the log lacks fails} -body {
     catch {atisr::deck::figures "s2r_low = 1.33\n" {s2r_low s2r_high}} message
     set message
@@ -121,6 +126,17 @@ test deck-figures-error {an error line in the log fails even with the figures pr
 test deck-printed {every name = number line is read and other lines are left} -body {
     atisr::deck::printed "ron = 3.2e+02\nNo. of Data Rows : 1\nvth = 0.85 at= 1\ngm = -1.5e-3\n"
 } -result {ron 3.2e+02 gm -1.5e-3}
+
+test deck-kit-library {the slow corner's model lines take the ss fets with the low passives} -body {
+    set lines [atisr::deck::kit_library /pdk {process ss res low cap low}]
+    list [llength [split $lines \n]] [lsearch -inline -all -glob [split $lines \n] *parameters_*] \
+        [string match {*rescap/res_low__cap_low.spice"*} $lines]
+} -result {18 {{.include "/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice"} {.include "/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice"} {.include "/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice"}} 1}
+
+test deck-kit-library-nokit {a corner that the kit does not have fails} -body {
+    catch {atisr::deck::kit_library /pdk {process nokit res low cap low}} message
+    set message
+} -result {atisr: no kit models for corner nokit, res low, cap low}
 
 # COMPARISON LIMITS
 test deck-compare-limit {a figure just inside its tolerance passes and one just past it fails, above and below} -body {

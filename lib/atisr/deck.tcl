@@ -20,6 +20,12 @@ namespace eval atisr::deck {
         return [format %.9g $value]
     }
 
+    # Tcl takes nan and inf for numbers, and no figure may be either.
+    proc finite {value} {
+        return [expr {[string is double -strict $value] && $value == $value
+                      && abs($value) < 1e300}]
+    }
+
     # Writes a deck and returns its text. kind is 1r or 2r, resistors is
     # {R0} or {R1 R2}. A window of 0 takes the largest capacitor current
     # in the phase. A window above 0 takes the output's mean slope over
@@ -127,6 +133,43 @@ namespace eval atisr::deck {
         return "[join $lines \n]\n"
     }
 
+    # KIT MODELS AT A CORNER
+    # The kit's ss and ff sections pair the fets with nominal passives, so
+    # the model lines are built from the continuous files, in the order
+    # that the kit's sections include them, with the corner's own resistor
+    # and capacitor parameter files. corner holds process, res and cap.
+    proc kit_library {pdk corner} {
+        set kit [file join $pdk sky130A libs.tech combined]
+        set fets [dict get $corner process]
+        set resistors [dict get $corner res]
+        set capacitors [dict get $corner cap]
+        if {$fets ni {tt ss ff sf fs} || $resistors ni {nom low high} || $capacitors ni {nom low high}} {
+            error "atisr: no kit models for corner $fets, res $resistors, cap $capacitors"
+        }
+        set rescap [string map {nom typical} "res_${resistors}__cap_${capacitors}"]
+        set lines {}
+        foreach setting {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+            lappend lines ".param $setting"
+        }
+        foreach file [list \
+                continuous/parameters_fet_$fets.spice \
+                continuous/parameters_res_$resistors.spice \
+                continuous/parameters_cap_$capacitors.spice \
+                continuous/models_global.spice \
+                continuous/models_fet.spice \
+                continuous/models_bjt.spice \
+                continuous/models_diodes.spice \
+                continuous/models_resistors.spice \
+                continuous/models_capacitors.spice \
+                corners/$fets.spice \
+                corners/$fets/specialized_cells.spice \
+                rescap/$rescap.spice \
+                rescap/${rescap}__lin.spice] {
+            lappend lines ".include \"[file join $kit $file]\""
+        }
+        return [join $lines \n]
+    }
+
     # TABLE I DECKS
     variable conditions {
         s1r_25 {1r 0.25} s1r_50 {1r 0.5} s1r_75 {1r 0.75}
@@ -159,7 +202,7 @@ namespace eval atisr::deck {
             }
             set got [dict get $measured $name]
             foreach number [list $got $value] {
-                if {![string is double -strict $number]} {
+                if {![finite $number]} {
                     error "atisr: $name \"$number\" is not a number"
                 }
             }
@@ -210,7 +253,7 @@ namespace eval atisr::deck {
             foreach name $expected {
                 if {![regexp "^\\s*$name\\s*=" $line]} continue
                 if {![regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $line -> value]
-                        || ![string is double -strict $value]} {
+                        || ![finite $value]} {
                     error "atisr: cannot read $name from \"[string trim $line]\""
                 }
                 dict set figures $name $value

@@ -2,11 +2,12 @@
 
 # PATHS
 set study_dir [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname [file dirname $study_dir]] lib]
+package require atisr
 if {![info exists env(PDK_ROOT)]} {
     puts stderr "PDK_ROOT must name the directory that holds sky130A"
     exit 1
 }
-set kit_dir [file join $env(PDK_ROOT) sky130A libs.tech combined]
 set run_root /tmp/reach_runs
 if {[info exists env(REACH_RUNS)]} {
     set run_root $env(REACH_RUNS)
@@ -50,39 +51,12 @@ proc snap {value} {
     return [format %.3f [expr {round($value/$grid)*$grid}]]
 }
 
-# The kit's ss and ff sections pair the fets with nominal passives. The header
-# is therefore built from the continuous files, in the order the kit's sections
-# include them, with the resistor and capacitor parameter files of the corner.
 proc corner_header {name} {
-    global corners kit_dir
+    global corners env
     set corner [dict get $corners $name]
-    set fets [dict get $corner fets]
-    set resistors [dict get $corner resistors]
-    set capacitors [dict get $corner capacitors]
-    set rescap [string map {nom typical} "res_${resistors}__cap_${capacitors}"]
-
-    set lines {}
-    foreach setting {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
-        lappend lines ".param $setting"
-    }
-    set files [list \
-        continuous/parameters_fet_$fets.spice \
-        continuous/parameters_res_$resistors.spice \
-        continuous/parameters_cap_$capacitors.spice \
-        continuous/models_global.spice \
-        continuous/models_fet.spice \
-        continuous/models_bjt.spice \
-        continuous/models_diodes.spice \
-        continuous/models_resistors.spice \
-        continuous/models_capacitors.spice \
-        corners/$fets.spice \
-        corners/$fets/specialized_cells.spice \
-        rescap/$rescap.spice \
-        rescap/${rescap}__lin.spice]
-    foreach file $files {
-        lappend lines ".include \"[file join $kit_dir $file]\""
-    }
-    return "[join $lines \n]\n"
+    set models [atisr::deck::kit_library $env(PDK_ROOT) [dict create process [dict get $corner fets] \
+        res [dict get $corner resistors] cap [dict get $corner capacitors]]]
+    return "$models\n"
 }
 
 proc sizes_text {sizes} {

@@ -6,6 +6,7 @@ namespace eval sw2r_fc {
         clock 100e6 vdd 1.8 temp 27 edge 20e-12 amplitude 10e-3
         settle 200e-9 window 2e-6 max_step 1e-9 reltol 1e-4 gain 1e5
         load_ohms 10e3 load_farads 1e-12 finger 10.0 diffusion 0.29 steady 2e-3
+        corner tt library {} tones {} measure gain guard 0.5e-9 method {}
     }
 
     variable ends {
@@ -37,6 +38,12 @@ namespace eval sw2r_fc {
     # Returns the deck of the Switched-2R integrator at tt for the sizes
     # that atisr size writes, at duty cycle m and input frequency fin, with
     # gap seconds between the phases at both ends.
+    #
+    # For other corners, library holds the model lines that replace the
+    # kit's tt section and corner names the corner in the title. tones adds
+    # sines of the same amplitude in series with the input. With measure
+    # peaks the deck prints the largest output slope and op-amp current of
+    # the window instead of the gain, and method sets the integration.
     proc deck {sizes m fin gap {options {}}} {
         variable defaults
         variable ends
@@ -51,29 +58,64 @@ namespace eval sw2r_fc {
         }
         set T [expr {1.0 / $clock}]
         set half [expr {$window / 2}]
-        foreach {what value} [list "input periods" [expr {$half * $fin}] "clock periods" [expr {$half * $clock}]] {
+        if {$measure eq "gain"} {
+            set span "half the window"
+            set counts [list "input periods" [expr {$half * $fin}] "clock periods" [expr {$half * $clock}]]
+        } elseif {$measure eq "peaks"} {
+            set span "the window"
+            set counts [list "clock periods" [expr {$window * $clock}]]
+            foreach tone [list $fin {*}$tones] {
+                lappend counts "periods of [number $tone] Hz" [expr {$window * $tone}]
+            }
+        } else {
+            error "sw2r_fc: measure $measure is neither gain nor peaks"
+        }
+        foreach {what value} $counts {
             if {![whole $value] || round($value) < 1} {
-                error "sw2r_fc: half the window holds [number $value] $what, not a whole number"
+                error "sw2r_fc: $span holds [number $value] $what, not a whole number"
             }
         }
         if {$m * $T - $gap <= $edge || (1 - $m) * $T - $gap <= $edge} {
             error "sw2r_fc: the gap leaves no conduction at m = $m"
         }
+        if {$measure eq "peaks" && ($m * $T - $gap <= 2 * $guard || (1 - $m) * $T - $gap <= 2 * $guard)} {
+            error "sw2r_fc: the guard leaves nothing of a phase at m = $m"
+        }
         set vcm [expr {$vdd / 2}]
         set stop [expr {$settle + $window}]
 
-        set lines [list "Switched-2R lossy integrator at tt, m = $m, fin = [number $fin] Hz" \
-            ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
-            ".temp $temp"]
+        set tones [linsert $tones 0 $fin]
+        set input "fin = [number $fin] Hz"
+        if {[llength $tones] > 1} {
+            set input "tones [join [lmap tone $tones {number $tone}] {, }] Hz"
+        }
+        set lines [list "Switched-2R lossy integrator at $corner, m = $m, $input"]
+        if {$library eq ""} {
+            lappend lines ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt"
+        } else {
+            lappend lines [string trimright $library \n]
+        }
+        lappend lines ".temp $temp"
 
         # The default reltol of 1e-3 scatters the gain by up to 0.3 %,
         # because the 10 mV signal rides on charges set by 0.9 V. At 1e-4
         # and a 1 ns step the gain lies within 0.05 % of runs at 5 ps.
-        lappend lines ".option reltol=[number $reltol]" \
-            "" "* SUPPLIES" \
+        lappend lines ".option reltol=[number $reltol]"
+        # Trapezoidal integration makes the capacitor and VCVS currents ring
+        # from one point to the next, to about twice their value at tt, so
+        # decks that take a peak current must set method gear.
+        if {$method ne ""} {
+            lappend lines ".option method=$method"
+        }
+        lappend lines "" "* SUPPLIES" \
             "vdd vdd 0 $vdd" \
-            "vcm vcm 0 [number $vcm]" \
-            "vin vin vcm sin(0 [number $amplitude] [number $fin])"
+            "vcm vcm 0 [number $vcm]"
+        set count [llength $tones]
+        for {set index 1} {$index <= $count} {incr index} {
+            set from [expr {$index == 1 ? "vin" : "vin_$index"}]
+            set to [expr {$index == $count ? "vcm" : "vin_[expr {$index + 1}]"}]
+            lappend lines "$from $from $to sin(0 [number $amplitude] [number [lindex $tones $index-1]])"
+        }
 
         lappend lines "" "* RESISTORS"
         dict for {name pins} $ends {
@@ -128,6 +170,11 @@ namespace eval sw2r_fc {
                 [phase ${name}b $fall $rise $T $edge $vdd]
         }
 
+        if {$measure eq "peaks"} {
+            lappend lines {*}[peaks $start $T $m $gap $guard $settle $stop $max_step]
+            return "[join $lines \n]\n"
+        }
+
         lappend lines "" "* DFT PRODUCTS"
         foreach signal {in out} node {vin vout} {
             foreach part {sin cos} {
@@ -167,6 +214,40 @@ namespace eval sw2r_fc {
             "print gain_first" "print gain_second" "print gain" "end" \
             "quit" ".endc" ".end"
         return "[join $lines \n]\n"
+    }
+
+    # Control lines that print the largest |d vout / dt| (slope) and the
+    # largest |current| out of the op-amp (current) over the window. The
+    # slope is taken from vout, the node that the op-amp drives, rather
+    # than from the capacitor current over C, which would need C at the
+    # corner and differs from it only by the motion of vg (vout / 1e5).
+    #
+    # Both leave out guard seconds either side of every phase edge. At each
+    # edge the x nodes and channels dump charge into vg and the ideal
+    # op-amp answers with a step of some millivolts within the edge, which
+    # a real op-amp settles at its own bandwidth and does not slew. After a
+    # set closes the slope overshoots and settles within about 0.1 ns, so
+    # the default guard of 0.5 ns leaves under 0.1 V/us of the overshoot
+    # and loses 1 to 2 % of the phase's opening slope.
+    proc peaks {start T m gap guard settle stop max_step} {
+        set fractions {}
+        foreach {from to} [list 0 [expr {$m - $gap / $T}] $m [expr {1 - $gap / $T}]] {
+            lappend fractions [number [expr {$from + $guard / $T}]] [number [expr {$to - $guard / $T}]]
+        }
+        lassign $fractions first_from first_to second_from second_to
+        set lines [list "" ".control" "set num_threads=1" \
+            "save vout eamp#branch" \
+            "tran [number $max_step] [number $stop] 0 [number $max_step]" \
+            "let cycles = (time - [number $start]) / [number $T]" \
+            "let place = cycles - floor(cycles)" \
+            "let kept = ((place gt $first_from) and (place lt $first_to)) or ((place gt $second_from) and (place lt $second_to))" \
+            "let rate = abs(deriv(v(vout))) * kept" \
+            "let drive = abs(i(eamp)) * kept" \
+            "meas tran rate_max max rate from=[number $settle] to=[number $stop]" \
+            "meas tran drive_max max drive from=[number $settle] to=[number $stop]" \
+            "let slope = rate_max" "let current = drive_max" \
+            "print slope" "print current" "quit" ".endc" ".end"]
+        return $lines
     }
 
     # The gain that a deck's log prints, which must be a positive number.

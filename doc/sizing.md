@@ -82,6 +82,13 @@ The sizing stops with a message and writes nothing when the span target is out o
 Two figures are compared with simulations of the kit's devices:
 
 - The offset estimate against a 40-sample Monte Carlo of a bare pair with a mirror at the sized areas, with the kit's mismatch (tt_mm), within 25 % (`tests/offset.test`). The tests also hold the process file's Avt to the kit's sw_mm_vth0.
+- The sine slew need and the output-stage peak against a two-tone transient of the integrator with an ideal op-amp at tt and at the slow corner, within 10 % (`tests/slew.test`). The ideal op-amp has no Cc, so the current is compared with the peak for Cc = 0. Both measures leave out 0.5 ns each side of every clock edge, where the ideal op-amp answers the charge dumped by the x nodes with spikes of up to about 7 mA. The last run gave:
+
+| Corner | Slope, transient | Slew need | Current, transient | Peak with Cc = 0 |
+|---|---|---|---|---|
+| tt | 28.99 V/µs | 29.28 V/µs (−1.0 %) | 295.7 µA | 311.8 µA (−5.2 %) |
+| slow | 31.71 V/µs | 31.01 V/µs (+2.2 %) | 342.6 µA | 353.2 µA (−3.0 %) |
+
 - The switch on-resistance against a DC run of the gate at tt and at ss, −40 °C and 1.71 V, within 10 % (`tests/switch.test`). The per-finger conductances come from `tclsh tech/characterise/run.tcl`.
 - The predicted cutoff at m = 0.2, 0.5 and 0.8 against a switched transient of the integrator at tt, with the kit's resistors and capacitors, the sized switches and an ideal op-amp, within 3 % (`tests/fc.test`). The last run gave:
 
