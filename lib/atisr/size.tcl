@@ -1,6 +1,7 @@
 namespace eval atisr::size {
 
     variable pi [expr {acos(-1)}]
+    variable segment_width 5.73 ;# um, the widest modelled res_xhigh_po, where head mismatch is least
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # DESIGN AND PROCESS FILES
@@ -252,7 +253,8 @@ namespace eval atisr::size {
         lassign $ratio s q
         set counts [dict create R1fb [expr {$fb * $q}] R1in [expr {$in * $q}] \
             R2fb [expr {$fb * $s}] R2in [expr {$in * $s}]]
-        set width 5.73
+        variable segment_width
+        set width $segment_width
         set circuit [dict create clock [dict get $design clock_hz] \
             gaps [dict get $design gap_s] vg [dict get $design vg_farads] counts $counts]
         dict for {name corner} [dict get $design corners] {
@@ -360,7 +362,8 @@ namespace eval atisr::size {
 
     # SIZING
     proc run {design tech} {
-        variable pi
+        variable segment_width
+        set res [dict get $tech res_xhigh_po]
         set tt [dict merge [dict get $design corners tt] {name tt}]
         set side [dict get $design mim_side_um]
         set units [expr {max(1, round([dict get $design c_farads] / [mim_farads $tech $tt $side]))}]
@@ -408,8 +411,9 @@ namespace eval atisr::size {
             lassign [dict get $choice ratio] s q
             lassign [dict get $choice gain] fb in
             set need [expr {$mismatch ** 2 * (1 + double($q) / $s) / $sigma ** 2}]
-            set area [expr {$fb * $q * [dict get $choice parallel] * (5.73 - 0.056)
-                            * ([dict get $choice length] - 0.0592)}]
+            set area [expr {$fb * $q * [dict get $choice parallel]
+                            * ($segment_width - [dict get $res width_cut])
+                            * ([dict get $choice length] - [dict get $res length_cut])}]
             # At a fixed resistance the body area grows as the square of
             # the strings in parallel, whatever the segments a string.
             set parallel [dict get $choice parallel]
@@ -494,8 +498,9 @@ namespace eval atisr::size {
         if {$low ni $duties} {lappend duties $low}
         if {$high ni $duties} {lappend duties $high}
         set duties [lsort -real $duties]
+        variable segment_width
         set gbw [dict get $design gbw_hz]
-        set width 5.73
+        set width $segment_width
         set length [dict get $choice length]
         set parallel [dict get $choice parallel]
         set result [dict create design [dict get $design name] choice $choice]
