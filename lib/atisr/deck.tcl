@@ -281,8 +281,11 @@ namespace eval atisr::deck {
                 # folder, so each run starts in its deck's folder.
                 set here [pwd]
                 cd [file dirname [file normalize $deck]]
-                set channel [open |[list ngspice -b [file tail $deck] 2>@1] r]
-                cd $here
+                try {
+                    set channel [open |[list ngspice -b [file tail $deck] 2>@1] r]
+                } finally {
+                    cd $here
+                }
                 fconfigure $channel -blocking 0
                 fileevent $channel readable [list [namespace current]::collect $channel $deck]
                 dict set logs $deck ""
