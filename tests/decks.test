@@ -133,6 +133,17 @@ test deck-kit-library {the slow corner's model lines take the ss fets with the l
         [string match {*rescap/res_low__cap_low.spice"*} $lines]
 } -result {18 {{.include "/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice"} {.include "/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice"} {.include "/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice"}} 1}
 
+test deck-kit-library-mismatch {mismatch 1 switches the kit's mismatch on and leaves the rest} -body {
+    set plain [split [atisr::deck::kit_library /pdk {process ss res low cap low}] \n]
+    set drawn [split [atisr::deck::kit_library /pdk {process ss res low cap low} 1] \n]
+    list [lindex $plain 0] [lindex $drawn 0] [expr {[lrange $plain 1 end] eq [lrange $drawn 1 end]}]
+} -result {{.param MC_MM_SWITCH=0} {.param MC_MM_SWITCH=1} 1}
+
+test deck-kit-library-mismatch-garbled {a mismatch switch other than 0 or 1 fails} -body {
+    catch {atisr::deck::kit_library /pdk {process ss res low cap low} on} message
+    set message
+} -result {atisr: mismatch must be 0 or 1, not on}
+
 test deck-kit-library-nokit {a corner that the kit does not have fails} -body {
     catch {atisr::deck::kit_library /pdk {process nokit res low cap low}} message
     set message

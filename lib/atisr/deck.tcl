@@ -138,7 +138,8 @@ namespace eval atisr::deck {
     # the model lines are built from the continuous files, in the order
     # that the kit's sections include them, with the corner's own resistor
     # and capacitor parameter files. corner holds process, res and cap.
-    proc kit_library {pdk corner} {
+    # With mismatch 1 the kit draws its per-device mismatch terms.
+    proc kit_library {pdk corner {mismatch 0}} {
         set kit [file join $pdk sky130A libs.tech combined]
         set fets [dict get $corner process]
         set resistors [dict get $corner res]
@@ -148,7 +149,10 @@ namespace eval atisr::deck {
         }
         set rescap [string map {nom typical} "res_${resistors}__cap_${capacitors}"]
         set lines {}
-        foreach setting {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+        if {$mismatch ni {0 1}} {
+            error "atisr: mismatch must be 0 or 1, not $mismatch"
+        }
+        foreach setting [list MC_MM_SWITCH=$mismatch MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1] {
             lappend lines ".param $setting"
         }
         foreach file [list \
