@@ -48,25 +48,44 @@ dict set tech cap_mim_m3_1 {
 # sw_mm_cmim (models_global.spice) over sqrt of the area.
 
 # SWITCH DEVICES
+# Device conditions of the switch tables (kit section, V, C)
+dict set tech conditions {
+    tt      {process tt vdd 1.80 temp 27}
+    ss_hot  {process ss vdd 1.71 temp 85}
+    ss_cold {process ss vdd 1.71 temp -40}
+    ff_hot  {process ff vdd 1.89 temp 85}
+    ff_cold {process ff vdd 1.89 temp -40}
+}
+
 # sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 (continuous/
-# models_fet.spice, through the tt, ss and ff sections of sky130.lib.spice),
-# as tech/characterise/run.tcl measures them: one 10 um finger at
-# l = 0.15 um with both ends at vdd/2, the gate on and the body at its
-# rail. g_per_um is the on-conductance over the width, c_off_per_um the
-# capacitance of one end with the device off and ad = as = 0.29 W. Note
-# that both devices are barely on at vdd/2, so g does not scale with the
-# width of a single wide device (up to 7 % off at 40 um); a switch is
-# therefore drawn as 10 um fingers.
+# models_fet.spice, through the tt, ss and ff sections of sky130.lib.spice,
+# and tt_mm, ss_mm and ff_mm for the mismatch), as
+# tech/characterise/run.tcl measures them: one 10 um finger at l = 0.15 um
+# at each condition. g_per_um is the on-conductance over the width with
+# both ends at vdd/2 and 10 mV across, the gate on and the body at its
+# rail. c_off_per_um is the capacitance of one end with the device off,
+# c_on_per_um that of both ends tied with the nfet on (gate at vdd, body at
+# 0), each with ad = as = 0.29 W and pd = ps = 2 (W + 0.29).
+# g_sigma_finger is the sigma of g over its mean at the g_per_um bias under
+# the kit's threshold mismatch (sw_mm_vth0_sky130_fd_pr__nfet_01v8 and
+# sw_mm_vth0_sky130_fd_pr__pfet_01v8, continuous/models_global.spice), from
+# 500 draws. Each finger draws its own threshold, so a switch of n fingers
+# has g_sigma_finger / sqrt(n). Note that both devices are barely on at
+# vdd/2, so g does not scale with the width of a single wide device (up to
+# 9 % off at 40 um), and a switch is therefore drawn as 10 um fingers.
 dict set tech switch {
     finger_um 10.0
     nfet_01v8 {l 0.15 diffusion 0.29
-        g_per_um     {tt 1.3400e-04 slow 7.2812e-05 cold 2.3256e-05 fast 2.5572e-04}
-        c_off_per_um {tt 6.9976e-16 slow 7.7192e-16 cold 7.5589e-16 fast 6.3436e-16}
-        vth          {tt 0.8505 slow 0.8315 cold 0.9166 fast 0.7943}}
+        g_per_um       {tt 1.3400e-04 ss_hot 7.2812e-05 ss_cold 2.3256e-05 ff_hot 2.5572e-04 ff_cold 3.1513e-04}
+        c_off_per_um   {tt 6.9976e-16 ss_hot 7.7192e-16 ss_cold 7.5589e-16 ff_hot 6.3436e-16 ff_cold 6.2348e-16}
+        c_on_per_um    {tt 2.3316e-15 ss_hot 2.3963e-15 ss_cold 2.3191e-15 ff_hot 2.2480e-15 ff_cold 2.2538e-15}
+        g_sigma_finger {tt 0.0424 ss_hot 0.0479 ss_cold 0.0864 ff_hot 0.0239 ff_cold 0.0397}
+        vth            {tt 0.8505 ss_hot 0.8315 ss_cold 0.9166 ff_hot 0.7943 ff_cold 0.8641}}
     pfet_01v8 {l 0.15 diffusion 0.29
-        g_per_um     {tt 9.9568e-06 slow 1.1388e-05 cold 1.1141e-07 fast 6.5323e-05}
-        c_off_per_um {tt 4.6302e-16 slow 4.9688e-16 cold 4.8172e-16 fast 4.3731e-16}
-        vth          {tt 0.9416 slow 0.8905 cold 1.1104 fast 0.7591}}
+        g_per_um       {tt 9.9568e-06 ss_hot 1.1388e-05 ss_cold 1.1141e-07 ff_hot 6.5323e-05 ff_cold 4.5924e-06}
+        c_off_per_um   {tt 4.6302e-16 ss_hot 4.9688e-16 ss_cold 4.8172e-16 ff_hot 4.3731e-16 ff_cold 4.2495e-16}
+        g_sigma_finger {tt 0.0592 ss_hot 0.0480 ss_cold 0.0917 ff_hot 0.0196 ff_cold 0.0847}
+        vth            {tt 0.9416 ss_hot 0.8905 ss_cold 1.1104 ff_hot 0.7591 ff_cold 1.0210}}
 }
 
 # OP-AMP DEVICES
@@ -95,4 +114,17 @@ dict set tech opamp {
         cold {30e-6 0.7473 60e-6 0.7826 90e-6 0.8067}
         fast {30e-6 0.6440 60e-6 0.6891 90e-6 0.7198}
     }
+}
+
+# SMALLEST DEVICE
+# The kit's nfet_01v8 and pfet_01v8 have no model under this width.
+dict set tech minimum {w 0.42 l 0.15}
+
+# CLOCK DRIVERS
+# Supply charge of a tapered chain of our own inverters (taper near 3.3)
+# into one switch gate, over that gate's W l cgg vdd, for a gate of
+# 300/40 um (tech/characterise/driver.tcl). A 120/40 um gate gives 0.09 to
+# 0.11 less. The phase generator's own logic is not in it.
+dict set tech clock_driver {
+    charge_factor {tt 1.195 ss_hot 1.195 ss_cold 1.141 ff_hot 1.283 ff_cold 1.193}
 }

@@ -1,4 +1,4 @@
-Switch devices of the Switched-2R integrator at one corner
+Switch devices of the Switched-2R integrator at $CONDITION
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" $FETS
 .temp $TEMP
 
