@@ -18,22 +18,30 @@ dict set design load_farads  1e-12
 
 # MATCHING
 dict set design tau_sigma    0.0025   ;# design target, row limit 0.005
+dict set design tau_switch_fraction 0.3 ;# of the variance, for the switches
 
 # OP-AMP AND PARASITIC BUDGETS
 # The phase generator and the op-amp are not drawn yet, so the gap,
 # the op-amp bandwidth and the virtual-ground capacitance are budgets.
 dict set design gbw_hz       140e6
 dict set design vg_farads    0.3e-12
-dict set design gap_s        {tt 150e-12 slow 250e-12 cold 250e-12 fast 120e-12}
+dict set design gap_s {
+    tt 150e-12 slow 250e-12 cold 250e-12 fast 120e-12 cold_high_rc 250e-12
+    ss_hot_high 250e-12 ff_hot_high 120e-12 ff_cold_low 120e-12 ff_cold_high 120e-12
+    tt_low_high 150e-12 tt_high_low 150e-12
+}
 
-# INTEGRATING CAPACITOR
-dict set design c_farads     3e-12
-dict set design mim_side_um  10.0
+# INTEGRATING CAPACITOR AND ITS TRIM
+dict set design c_farads       3e-12   ;# at the nominal code
+dict set design trim_bits      4
+dict set design trim_step_max  0.10
+dict set design trim_zero_hz   250e6   ;# joining gate with its group
 
 # SWITCHES
 dict set design switch_length_um 0.15
 dict set design switch_share     0.25   ;# Ron (1 + G) / R1fb at the worst corner
 dict set design switch_step_um   10.0   ;# one finger
+dict set design switch_p_fraction 0.25  ;# pfet over nfet width
 dict set design ratio_max        4.0    ;# largest R2/R1 considered
 
 # OP-AMP
@@ -46,12 +54,23 @@ dict set design class_ab_margin       1.5
 dict set design bias_amps             40e-6
 dict set design class_ab_amps         80e-6
 dict set design output_quiescent_amps 200e-6
-dict set design driver_factor         2.0    ;# phase logic and buffers over the switch gates
+dict set design phase_logic_amps      20e-6  ;# NAND gates and delay chain, buffers apart
 
 # CORNERS
 dict set design corners {
-    tt   {process tt vdd 1.80 temp 27  res nom cap nom}
-    slow {process ss vdd 1.71 temp 85  res low cap low}
-    cold {process ss vdd 1.71 temp -40 res low cap low}
-    fast {process ff vdd 1.89 temp 85  res low cap low}
+    tt           {process tt vdd 1.80 temp 27  res nom  cap nom}
+    slow         {process ss vdd 1.71 temp 85  res low  cap low}
+    cold         {process ss vdd 1.71 temp -40 res low  cap low}
+    fast         {process ff vdd 1.89 temp 85  res low  cap low}
+    cold_high_rc {process ss vdd 1.71 temp -40 res high cap high}
+}
+
+# The trim must also cover these crossings of the ranges.
+dict set design crossings {
+    ss_hot_high  {process ss vdd 1.71 temp 85  res high cap high}
+    ff_hot_high  {process ff vdd 1.89 temp 85  res high cap high}
+    ff_cold_low  {process ff vdd 1.89 temp -40 res low  cap low}
+    ff_cold_high {process ff vdd 1.89 temp -40 res high cap high}
+    tt_low_high  {process tt vdd 1.80 temp 27  res low  cap high}
+    tt_high_low  {process tt vdd 1.80 temp 27  res high cap low}
 }

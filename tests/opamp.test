@@ -63,7 +63,7 @@ test opamp-peak-order {the output peak corner follows the corners' values, whate
     foreach name [lreverse [dict keys [dict get $design corners]]] {
         dict set reversed $name [dict get $design corners $name]
     }
-    set cooler [dict replace [dict get $design corners] fast {process ff vdd 1.89 temp 27 res low cap low}]
+    set cooler [dict replace [dict get $design corners] fast {process ff vdd 1.89 temp -40 res low cap low}]
     list [dict get $opamp output_peak_corner] [dict get [sized [list corners $reversed]] output_peak_corner] \
         [dict get [sized [list corners $cooler]] output_peak_corner]
 } -result {{fast silicon} {fast silicon} {slow silicon}}

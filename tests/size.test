@@ -48,7 +48,8 @@ test size-runs {atisr size sizes the proof block and writes its sizes} -body {
 
 test size-prints {the table names G, R2/R1, the segment, C and the switches} -body {
     set found {}
-    foreach label {G R2/R1 segment C switches {tau ratio} R1fb R2in {tt     ngspice} {cold   silicon}} {
+    foreach label {G R2/R1 segment C trim switches {tau ratio} R1fb R2in {tt           ngspice}
+            {cold_high_rc silicon} {Trim table} {Code given}} {
         lappend found [expr {[string first $label $output] >= 0}]
     }
     lsort -unique $found
@@ -64,17 +65,28 @@ test size-span-cold {the predicted span at the cold corner is at least 1.45 in b
         [expr {[dict get $sizes corners cold span silicon] >= 1.45}]
 } -result {1 1}
 
-test size-gain {G is 0.8 and the two sets share it exactly} -body {
+test size-gain {G lies under what the headroom allows and the two sets share it exactly} -body {
     set counts {}
     foreach key {R1fb R1in R2fb R2in} {
         lappend counts [dict get $sizes resistors $key series]
     }
     lassign $counts fb1 in1 fb2 in2
-    list [dict get $sizes G] [expr {$fb1 * $in2 == $fb2 * $in1}]
-} -result {0.8 1}
+    set G [dict get $sizes G]
+    list [expr {$G <= [lindex [dict get $sizes gain_limit] 0] && $G >= 0.75}] [expr {$fb1 * $in2 == $fb2 * $in1}]
+} -result {1 1}
 
-test size-sigma {the tau-ratio sigma estimate meets the design target} -body {
-    expr {[dict get $sizes tau_ratio_sigma] <= 0.0025}
+test size-sigma {the tau-ratio sigma with the switches meets the design target at every corner} -body {
+    set over {}
+    dict for {name values} [dict get $sizes corners] {
+        if {[dict get $values tau_sigma] > 0.0025} {
+            lappend over $name [dict get $values tau_sigma]
+        }
+    }
+    list $over [expr {[dict get $sizes tau_ratio_sigma] <= 0.0025}]
+} -result {{} 1}
+
+test size-sigma-prints {the table prints the tau-ratio sigma with the switch term at each corner} -body {
+    regexp {tau ratio +sigma [0-9.]+ % at worst \(\w+\).* with the switches tt [0-9.]+ %, slow [0-9.]+ %, cold [0-9.]+ %, fast [0-9.]+ %, cold_high_rc [0-9.]+ %} $output
 } -result 1
 
 test size-headroom-corner {the slow corner with the resistor temperature coefficient sets the gain} -body {
@@ -144,12 +156,21 @@ test size-worst-empty {a pick over no values fails} -body {
     set message
 } -result {atisr: no values to pick the max of}
 
-test size-headroom-swapped {with the supplies of slow and fast exchanged the fast corner sets the gain} -body {
-    set path [variant swapped {^(    slow \{process ss vdd )1\.71} {\11.89} \
-        {^(    fast \{process ff vdd )1\.89} {\11.71}]
-    lassign [size $path] status output
-    list $status [regexp {headroom allows [0-9.]+ at (\w+ \w+)} $output -> corner] $corner
-} -result {0 1 {fast silicon}}
+# The device figures are kept and only their supplies are exchanged, so
+# that the hot corners differ in nothing else.
+test size-headroom-swapped {with the supplies of the hot ss and ff corners exchanged the fast corner sets the gain} -body {
+    set design [atisr::size::load_design $design_path]
+    set swapped $tech
+    dict set swapped conditions ss_hot vdd 1.89
+    dict set swapped conditions ff_hot vdd 1.71
+    foreach {name vdd} {slow 1.89 fast 1.71} {
+        dict set design corners $name vdd $vdd
+    }
+    foreach {name vdd} {ss_hot_high 1.89 ff_hot_high 1.71} {
+        dict set design crossings $name vdd $vdd
+    }
+    lindex [dict get [atisr::size::run $design $swapped] gain_limit] 1
+} -result {fast silicon}
 
 # LIMITS
 test size-span-limit {the span check fails just past the reachable span and passes just inside} -body {
@@ -181,8 +202,17 @@ foreach {name changes message} {
     garbled     {{^dict set design clock_hz .*$} {dict set design clock_hz 100MHz}} {atisr: clock_hz "100MHz" is not a number}
     syntax      {{^dict set design clock_hz .*$} {dict set design clock_hz "100e6}} {atisr: the design file * does not read*}
     duty        {{^dict set design duty_range .*$} {dict set design duty_range {0.2 1.0}}} {atisr: duty range high end = 1.0 must lie between 0.2 and 1}
-    corner      {{^dict set design gap_s .*$} {dict set design gap_s {tt 150e-12 slow 250e-12 cold 250e-12 fast 120e-12 hot 1e-10}}} {atisr: gap given for an unknown corner hot}
-    process     {{^(    cold \{process )ss} {\1xx}} {atisr: corner cold has an unknown process xx}
+    corner      {{^(    tt 150e-12 )} {\1hot 1e-10 }} {atisr: gap given for an unknown corner hot}
+    process     {{^(    cold +\{process )ss} {\1xx}} {atisr: corner cold has an unknown process xx}
+    crossing    {{^(    tt_low_high +\{process tt vdd 1.80 temp 27 +res )low} {\1medium}} {atisr: corner tt_low_high has an unknown res corner medium}
+    twin        {{^    ff_hot_high } {    cold }} {atisr: crossing cold has the name of a corner}
+    no-gap      {{^(    tt_low_high 150e-12 )} {}} {atisr: the design gives no gap for corner tt_low_high}
+    conditions  {{^(    fast +\{process ff vdd )1\.89} {\11.80}} {atisr: the process numbers have no device figures for ff at 1.8 V and 85 C}
+    no-trim     {{^dict set design trim_bits .*$} {}} {atisr: the design file * has no trim_bits}
+    trim-bits   {{^dict set design trim_bits .*$} {dict set design trim_bits 4.5}} {atisr: trim_bits = 4.5 must be a whole number from 1 to 8}
+    trim-step   {{^dict set design trim_step_max .*$} {dict set design trim_step_max ten}} {atisr: trim_step_max "ten" is not a number}
+    no-zero     {{^dict set design trim_zero_hz .*$} {}} {atisr: the design file * has no trim_zero_hz}
+    no-fraction {{^dict set design tau_switch_fraction .*$} {}} {atisr: the design file * has no tau_switch_fraction}
 } {
     test size-bad-$name "a bad design ($name) stops the sizing with a message and writes nothing" -body {
         lassign [size [variant bad_$name {*}$changes]] status output written

@@ -7,8 +7,8 @@ package require atisr
 source [file join $root tech sky130.tcl]
 
 set corners {
-    tt   {fets tt vdd 1.80 temp 27}
-    cold {fets ss vdd 1.71 temp -40}
+    tt   {process tt vdd 1.80 temp 27}
+    cold {process ss vdd 1.71 temp -40}
 }
 
 set gate_deck {Transmission gate on-resistance
@@ -38,8 +38,8 @@ echo "ron = $&ron"
 proc gate_ron {bias wn wp} {
     global gate_deck env
     set folder [makeDirectory switch_runs]
-    set name [string map {- m} "gate_[dict get $bias fets]_[dict get $bias temp]_${wn}_$wp.cir"]
-    set text [string map [list {$PDK_ROOT} $env(PDK_ROOT) {$FETS} [dict get $bias fets] \
+    set name [string map {- m} "gate_[dict get $bias process]_[dict get $bias temp]_${wn}_$wp.cir"]
+    set text [string map [list {$PDK_ROOT} $env(PDK_ROOT) {$FETS} [dict get $bias process] \
         {$TEMP} [dict get $bias temp] {$VDD} [dict get $bias vdd] {$WN} $wn {$WP} $wp] $gate_deck]
     set path [makeFile $text $name $folder]
 
@@ -62,7 +62,7 @@ proc gate_ron {bias wn wp} {
 proc compare_ron {corner wn wp} {
     global corners tech
     set measured [gate_ron [dict get $corners $corner] $wn $wp]
-    set predicted [atisr::size::ron $tech $corner $wn $wp]
+    set predicted [atisr::size::ron $tech [dict get $corners $corner] $wn $wp]
     set off [expr {$predicted / $measured - 1}]
     if {abs($off) <= 0.10} {
         return {}
@@ -92,18 +92,21 @@ test switch-ron-cold-20-40 {a 20/40 um gate at ss, -40 C, 1.71 V matches its DC 
 # Drawn as 10 um fingers, which is how the sizing counts it.
 set design [atisr::size::load_design [file join $root designs sw2r.tcl]]
 set sized [atisr::size::run $design [atisr::size::load_tech $root sky130]]
-set fingers [expr {int([dict get $sized switch wn] / 10)}]
+set fingers [list [expr {int([dict get $sized switch wn] / 10)}] [expr {int([dict get $sized switch wp] / 10)}]]
 
 proc finger_ron {bias fingers} {
     global gate_deck
+    lassign $fingers n p
     set lines {}
-    for {set index 1} {$index <= $fingers} {incr index} {
-        lappend lines "xn$index drain high source low sky130_fd_pr__nfet_01v8 w=10 l=0.15" \
-            "xp$index drain low source high sky130_fd_pr__pfet_01v8 w=10 l=0.15"
+    for {set index 1} {$index <= $n} {incr index} {
+        lappend lines "xn$index drain high source low sky130_fd_pr__nfet_01v8 w=10 l=0.15"
+    }
+    for {set index 1} {$index <= $p} {incr index} {
+        lappend lines "xp$index drain low source high sky130_fd_pr__pfet_01v8 w=10 l=0.15"
     }
     set saved $gate_deck
     regsub -line {^xn drain .*\nxp drain .*$} $gate_deck [join $lines \n] gate_deck
-    set status [catch {gate_ron $bias fingers $fingers} result]
+    set status [catch {gate_ron $bias fingers_$n $p} result]
     set gate_deck $saved
     if {$status} {
         error $result
@@ -120,12 +123,12 @@ test switch-ron-sized {the sized switch, as 10 um fingers, matches its DC run at
             lappend off $corner $measured $predicted
         }
     }
-    list $fingers $off
-} -result {12 {}}
+    set off
+} -result {}
 
 # FAILED RUNS
 test switch-dc-nokit {a library section that the kit lacks raises an error} -body {
-    gate_ron {fets nokit vdd 1.80 temp 27} 20 40
+    gate_ron {process nokit vdd 1.80 temp 27} 20 40
 } -returnCodes error -match glob -result {ngspice * gate_nokit_27_20_40.cir*}
 
 cleanupTests

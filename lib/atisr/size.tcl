@@ -8,10 +8,11 @@ namespace eval atisr::size {
     variable design_keys {
         name kit topology fc_hz duty_middle duty_range clock_hz span_target
         tones_hz tone_volts headroom gain_min load_ohms load_farads tau_sigma
-        gbw_hz vg_farads gap_s c_farads mim_side_um switch_length_um
-        switch_share switch_step_um ratio_max corners
+        gbw_hz vg_farads gap_s c_farads switch_length_um
+        switch_share switch_step_um switch_p_fraction tau_switch_fraction ratio_max
+        corners crossings trim_bits trim_step_max trim_zero_hz
         cc_farads offset_3sigma_mv mirror_gm_ratio class_ab_margin bias_amps
-        class_ab_amps output_quiescent_amps driver_factor
+        class_ab_amps output_quiescent_amps phase_logic_amps
     }
     variable corner_keys {process vdd temp res cap}
 
@@ -46,10 +47,18 @@ namespace eval atisr::size {
         }
         foreach key {fc_hz duty_middle clock_hz span_target tone_volts headroom
                 gain_min load_ohms load_farads tau_sigma gbw_hz vg_farads c_farads
-                mim_side_um switch_length_um switch_share switch_step_um ratio_max
+                switch_length_um switch_share switch_step_um ratio_max
+                trim_bits trim_zero_hz
                 cc_farads offset_3sigma_mv mirror_gm_ratio class_ab_margin bias_amps
-                class_ab_amps output_quiescent_amps driver_factor} {
+                class_ab_amps output_quiescent_amps phase_logic_amps} {
             atisr::ramp::check $key [dict get $design $key]
+        }
+        foreach key {switch_p_fraction tau_switch_fraction trim_step_max} {
+            atisr::ramp::check $key [dict get $design $key] 0 1
+        }
+        set bits [dict get $design trim_bits]
+        if {$bits != round($bits) || $bits > 8} {
+            error "atisr: trim_bits = $bits must be a whole number from 1 to 8"
         }
         lassign [dict get $design duty_range] low high
         atisr::ramp::check "duty range low end" $low 0 1
@@ -64,7 +73,12 @@ namespace eval atisr::size {
         if {![dict exists $design corners tt]} {
             error "atisr: the design has no tt corner"
         }
-        dict for {corner values} [dict get $design corners] {
+        dict for {corner values} [dict get $design crossings] {
+            if {[dict exists $design corners $corner]} {
+                error "atisr: crossing $corner has the name of a corner"
+            }
+        }
+        dict for {corner values} [conditions $design] {
             foreach key $corner_keys {
                 if {![dict exists $values $key]} {
                     error "atisr: corner $corner has no $key"
@@ -87,12 +101,17 @@ namespace eval atisr::size {
             }
         }
         dict for {corner gap} [dict get $design gap_s] {
-            if {![dict exists $design corners $corner]} {
+            if {![dict exists [conditions $design] $corner]} {
                 error "atisr: gap given for an unknown corner $corner"
             }
             atisr::ramp::check "gap at $corner" $gap
         }
         return $design
+    }
+
+    # Corners and crossings, each of which the trim must cover.
+    proc conditions {design} {
+        return [dict merge [dict get $design corners] [dict get $design crossings]]
     }
 
     proc load_tech {root kit} {
@@ -102,7 +121,7 @@ namespace eval atisr::size {
         }
         set tech [dict create]
         source $path
-        foreach key {res_xhigh_po cap_mim_m3_1 switch opamp} {
+        foreach key {res_xhigh_po cap_mim_m3_1 conditions switch minimum clock_driver opamp} {
             if {![dict exists $tech $key]} {
                 error "atisr: tech/$kit.tcl has no $key"
             }
@@ -165,19 +184,47 @@ namespace eval atisr::size {
     }
 
     # SWITCHES
+    # Name of the device condition of the process numbers with the
+    # corner's process, supply and temperature.
+    proc condition {tech corner} {
+        dict for {name values} [dict get $tech conditions] {
+            if {[dict get $values process] eq [dict get $corner process]
+                    && abs([dict get $values vdd] - [dict get $corner vdd]) < 1e-6
+                    && abs([dict get $values temp] - [dict get $corner temp]) < 1e-6} {
+                return $name
+            }
+        }
+        error [format "atisr: the process numbers have no device figures for %s at %g V and %g C" \
+            [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
+    }
+
+    proc device {tech corner type figure} {
+        return [dict get $tech switch $type $figure [condition $tech $corner]]
+    }
+
     proc ron {tech corner wn wp} {
-        set name [expr {[dict exists $corner name] ? [dict get $corner name] : $corner}]
-        set switch [dict get $tech switch]
-        set conductance [expr {[dict get $switch nfet_01v8 g_per_um $name] * $wn
-                               + [dict get $switch pfet_01v8 g_per_um $name] * $wp}]
-        return [expr {1.0 / $conductance}]
+        return [expr {1.0 / ([device $tech $corner nfet_01v8 g_per_um] * $wn
+                             + [device $tech $corner pfet_01v8 g_per_um] * $wp)}]
     }
 
     proc switch_farads {tech corner wn wp} {
-        set name [dict get $corner name]
-        set switch [dict get $tech switch]
-        return [expr {[dict get $switch nfet_01v8 c_off_per_um $name] * $wn
-                      + [dict get $switch pfet_01v8 c_off_per_um $name] * $wp}]
+        return [expr {[device $tech $corner nfet_01v8 c_off_per_um] * $wn
+                      + [device $tech $corner pfet_01v8 c_off_per_um] * $wp}]
+    }
+
+    # Sigma over mean of the switch's on-conductance. Every finger draws
+    # its own mismatch.
+    proc switch_sigma {tech corner wn wp} {
+        set finger [dict get $tech switch finger_um]
+        set variance 0.0
+        set conductance 0.0
+        foreach type {nfet_01v8 pfet_01v8} width [list $wn $wp] {
+            set fingers [expr {$width / $finger}]
+            set g [expr {[device $tech $corner $type g_per_um] * $finger}]
+            set variance [expr {$variance + $fingers * ($g * [device $tech $corner $type g_sigma_finger]) ** 2}]
+            set conductance [expr {$conductance + $fingers * $g}]
+        }
+        return [expr {sqrt($variance) / $conductance}]
     }
 
     # Key of the largest (max) or smallest (min) value of a dict.
@@ -228,6 +275,9 @@ namespace eval atisr::size {
         }
         set wt [expr {2 * $pi * $gbw}]
         set cvg [expr {$c + [dict get $circuit vg]}]
+        if {[dict exists $circuit vg_trim $name]} {
+            set cvg [expr {$cvg + [dict get $circuit vg_trim $name]}]
+        }
         set low 0.0
         set high [expr {10 * $gf / $c}]
         for {set step 0} {$step < 80} {incr step} {
@@ -246,9 +296,11 @@ namespace eval atisr::size {
     # CIRCUIT AT EVERY CORNER
     # From a choice of sizes: gain as {fb in} segment counts a set, the
     # R2/R1 ratio as {s q}, strings in parallel, segment length, switch
-    # width, and the MiM units of C.
+    # widths {wn wp}, the trim {fixed lsb nominal} in MiM units and the
+    # unit's side. C is that of the nominal code.
     proc circuit {design tech choice model} {
         dict with choice {}
+        lassign $switch wn wp
         lassign $gain fb in
         lassign $ratio s q
         set counts [dict create R1fb [expr {$fb * $q}] R1in [expr {$in * $q}] \
@@ -257,7 +309,7 @@ namespace eval atisr::size {
         set width $segment_width
         set circuit [dict create clock [dict get $design clock_hz] \
             gaps [dict get $design gap_s] vg [dict get $design vg_farads] counts $counts]
-        dict for {name corner} [dict get $design corners] {
+        dict for {name corner} [conditions $design] {
             dict set corner name $name
             set segment [segment_ohms $tech $corner $width $length $model]
             set substrate [segment_substrate $tech $corner $width $length]
@@ -265,8 +317,8 @@ namespace eval atisr::size {
                 dict set circuit resistors $name $key [expr {$segment * $count / $parallel}]
                 dict set circuit substrate $name $key [expr {$substrate * $count * $parallel}]
             }
-            dict set circuit ron $name [ron $tech $corner $switch $switch]
-            set junction [switch_farads $tech $corner $switch $switch]
+            dict set circuit ron $name [ron $tech $corner $wn $wp]
+            set junction [switch_farads $tech $corner $wn $wp]
             # A resistor string whose end steps by dV gives up a third of
             # its distributed charge C dV at that end.
             foreach set {1 2} {
@@ -274,7 +326,12 @@ namespace eval atisr::size {
                     + ([dict get $circuit substrate $name R${set}in]
                        + [dict get $circuit substrate $name R${set}fb]) / 3.0}]
             }
-            dict set circuit cint $name [expr {$units * [mim_farads $tech $corner [dict get $design mim_side_um]]}]
+            dict set circuit unit $name [mim_farads $tech $corner $side]
+        }
+        dict set circuit trim $trim
+        dict set circuit joins [atisr::trim::join_widths $design $tech $circuit]
+        dict for {name corner} [conditions $design] {
+            set circuit [atisr::trim::at_code $circuit $tech $corner $name [dict get $trim nominal]]
         }
         return $circuit
     }
@@ -360,100 +417,154 @@ namespace eval atisr::size {
         return [list $gain_max $tightest]
     }
 
+    # Segment length that brings the cutoff at m = duty_middle and tt to
+    # the target. The cutoff falls with the length until the strings' own
+    # substrate capacitance, dumped every period, takes over, so the
+    # search walks up from short segments first.
+    proc length_for_cutoff {design tech choice} {
+        set target [dict get $design fc_hz]
+        set middle [dict get $design duty_middle]
+        set gbw [dict get $design gbw_hz]
+        set low 0.6
+        set high $low
+        while {1} {
+            dict set choice length $high
+            if {[cutoff [circuit $design $tech $choice ngspice] tt $middle $gbw] <= $target} break
+            set low $high
+            set high [expr {$high * 1.25}]
+            if {$high > 500} {
+                error "atisr: no segment up to 500 um brings the cutoff down to $target Hz"
+            }
+        }
+        for {set search 0} {$search < 50} {incr search} {
+            set length [expr {($low + $high) / 2}]
+            dict set choice length $length
+            if {[cutoff [circuit $design $tech $choice ngspice] tt $middle $gbw] > $target} {
+                set low $length
+            } else {
+                set high $length
+            }
+        }
+        return [expr {round($length / 0.005) * 0.005}]
+    }
+
+    # RATIO SIGMA
+    # Sigma over mean of one segment, body and both heads.
+    proc segment_sigma {tech width length} {
+        set res [dict get $tech res_xhigh_po]
+        set weff [expr {$width - [dict get $res width_cut]}]
+        set body [expr {[dict get $res sheet nom] * ($length - [dict get $res length_cut]) / $weff}]
+        set head [expr {[dict get $res head_ohm_um] / ($weff + [dict get $res head_width])}]
+        return [expr {sqrt(([dict get $res body_mismatch] * $body / sqrt($width * $length)) ** 2
+                           + 2 * ([dict get $res head_mismatch] * $head / sqrt($width)) ** 2)
+                      / ($body + 2 * $head)}]
+    }
+
+    # Sigma of tau1/tau2 from the switches at one corner. Each set acts as
+    # Rfb + Ron (1 + Rfb / Rin), so its switch enters with the weight of
+    # that term.
+    proc switch_term {circuit tech corner name wn wp} {
+        set on [dict get $circuit ron $name]
+        set sigma [switch_sigma $tech $corner $wn $wp]
+        set variance 0.0
+        foreach set {1 2} {
+            set fb [dict get $circuit resistors $name R${set}fb]
+            set series [expr {$on * (1 + $fb / [dict get $circuit resistors $name R${set}in])}]
+            set variance [expr {$variance + ($sigma * $series / ($fb + $series)) ** 2}]
+        }
+        return [expr {sqrt($variance)}]
+    }
+
     # SIZING
     proc run {design tech} {
         variable segment_width
         set res [dict get $tech res_xhigh_po]
-        set tt [dict merge [dict get $design corners tt] {name tt}]
-        set side [dict get $design mim_side_um]
-        set units [expr {max(1, round([dict get $design c_farads] / [mim_farads $tech $tt $side]))}]
         set mismatch [dict get $tech res_xhigh_po body_mismatch]
         set sigma [dict get $design tau_sigma]
+        set resistor_sigma [expr {$sigma * sqrt(1 - [dict get $design tau_switch_fraction])}]
+        set switch_budget [expr {$sigma * sqrt([dict get $design tau_switch_fraction])}]
         set target [dict get $design fc_hz]
         set middle [dict get $design duty_middle]
         set step [dict get $design switch_step_um]
         set amplitude [dict get $design tone_volts]
+        set bits [dict get $design trim_bits]
 
+        # Start from a trim of 10 % steps with the nominal code in the middle.
+        set trim [dict create bits $bits fixed 11 lsb 1 nominal [expr {1 << ($bits - 1)}]]
         set choice [dict create gain {1 1} ratio {7 3} parallel 1 length 10.0 \
-            switch [expr {4 * $step}] units $units]
+            switch [list [expr {4 * $step}] $step] trim $trim]
+        dict set choice side [atisr::trim::side $design $tech $trim]
+        set visited {}
+        set damped 0
         for {set pass 0} {$pass < 30} {incr pass} {
             set before $choice
-
-            # SEGMENT LENGTH FOR THE CUTOFF AT TT
-            # The cutoff falls with the length until the strings' own
-            # substrate capacitance, dumped every period, takes over, so
-            # the search walks up from short segments first.
-            set low 0.6
-            set high $low
-            while {1} {
-                dict set choice length $high
-                set circuit [circuit $design $tech $choice ngspice]
-                if {[cutoff $circuit tt $middle [dict get $design gbw_hz]] <= $target} break
-                set low $high
-                set high [expr {$high * 1.25}]
-                if {$high > 500} {
-                    error "atisr: no segment up to 500 um brings the cutoff down to $target Hz"
-                }
+            if {[dict remove $choice gain_limit] in $visited} {
+                set damped 1
             }
-            for {set search 0} {$search < 50} {incr search} {
-                set length [expr {($low + $high) / 2}]
-                dict set choice length $length
-                set circuit [circuit $design $tech $choice ngspice]
-                if {[cutoff $circuit tt $middle [dict get $design gbw_hz]] > $target} {
-                    set low $length
-                } else {
-                    set high $length
-                }
-            }
-            dict set choice length [expr {round($length / 0.005) * 0.005}]
+            lappend visited [dict remove $choice gain_limit]
 
-            # STRINGS IN PARALLEL FOR THE RATIO SIGMA
+            # STRINGS IN PARALLEL AND SEGMENT LENGTH
+            # The fewest strings whose body area, at the length that gives
+            # the cutoff at tt, meets the resistors' share of the sigma.
             lassign [dict get $choice ratio] s q
             lassign [dict get $choice gain] fb in
-            set need [expr {$mismatch ** 2 * (1 + double($q) / $s) / $sigma ** 2}]
-            set area [expr {$fb * $q * [dict get $choice parallel]
-                            * ($segment_width - [dict get $res width_cut])
-                            * ([dict get $choice length] - [dict get $res length_cut])}]
-            # At a fixed resistance the body area grows as the square of
-            # the strings in parallel, whatever the segments a string.
-            set parallel [dict get $choice parallel]
-            set wanted [expr {max(1, int(ceil($parallel * sqrt($need / $area) - 1e-6)))}]
-            if {$wanted != $parallel} {
-                dict set choice parallel $wanted
-                continue
+            set need [expr {$mismatch ** 2 * (1 + double($q) / $s) / $resistor_sigma ** 2}]
+            set parallel [expr {$damped ? [dict get $choice parallel] : 1}]
+            for {} {1} {incr parallel} {
+                if {$parallel > 40} {
+                    error "atisr: no count of strings up to 40 meets the resistors' sigma"
+                }
+                dict set choice parallel $parallel
+                dict set choice length [length_for_cutoff $design $tech $choice]
+                set area [expr {$fb * $q * $parallel
+                                * ($segment_width - [dict get $res width_cut])
+                                * ([dict get $choice length] - [dict get $res length_cut])}]
+                if {$area >= $need} break
             }
 
-            # SWITCH WIDTH FOR ITS SHARE
+            # SWITCH WIDTH FOR ITS SHARE AND ITS PART OF THE SIGMA
+            # The pfet is nearly off at vcm when cold, so it is a fixed
+            # fraction of the nfet and the nfet alone is searched.
             set gain [expr {double($fb) / $in}]
+            set circuits [dict create]
             set smallest {}
             foreach model [models] {
-                set circuit [circuit $design $tech $choice $model]
-                dict for {name values} [dict get $circuit resistors] {
+                dict set circuits $model [circuit $design $tech $choice $model]
+                dict for {name values} [dict get $circuits $model resistors] {
                     lappend smallest [dict get $values R1fb]
                 }
             }
             set r1fb [tcl::mathfunc::min {*}$smallest]
-            set width $step
+            set width [expr {$damped ? [lindex [dict get $choice switch] 0] : $step}]
             while {1} {
+                set wp [expr {$step * max(1, ceil([dict get $design switch_p_fraction] * $width / $step - 1e-9))}]
                 set shares {}
+                set terms {}
                 dict for {name corner} [dict get $design corners] {
                     dict set corner name $name
-                    dict set shares $name [expr {[ron $tech $corner $width $width] * (1 + $gain) / $r1fb}]
+                    set on [ron $tech $corner $width $wp]
+                    dict set shares $name [expr {$on * (1 + $gain) / $r1fb}]
+                    foreach model [models] {
+                        set trial [dict get $circuits $model]
+                        dict set trial ron $name $on
+                        dict set terms "$name $model" [switch_term $trial $tech $corner $name $width $wp]
+                    }
                 }
-                if {[dict get $shares [worst $shares max]] <= [dict get $design switch_share]} break
+                if {[dict get $shares [worst $shares max]] <= [dict get $design switch_share]
+                        && [dict get $terms [worst $terms max]] <= $switch_budget} break
                 set width [expr {$width + $step}]
                 if {$width > 1000} {
-                    error "atisr: no switch up to 1000 um meets the share [dict get $design switch_share]"
+                    error "atisr: no switch up to 1000 um meets the share [dict get $design switch_share] and the sigma [format %.3g $switch_budget]"
                 }
             }
-            dict set choice switch $width
+            dict set choice switch [list $width $wp]
 
             # RATIO FOR THE SPAN
             set span_target [dict get $design span_target]
-            # The search keeps q, so R1 stays where the length put it.
+            # The search keeps q, so R1 stays where the length put it. A
+            # span out of reach takes the largest ratio here and fails once
+            # the sizing has settled.
             lassign [dict get $choice ratio] s q
-            set trial [dict replace $choice ratio [list [expr {[dict get $design ratio_max] * $q}] $q]]
-            span_reach [spans $design $tech $trial] $span_target [dict get $design ratio_max]
             set low 1.0
             set high [dict get $design ratio_max]
             for {set search 0} {$search < 40} {incr search} {
@@ -465,7 +576,14 @@ namespace eval atisr::size {
                     set high $r
                 }
             }
-            dict set choice ratio [ratio_above $high]
+            # Each of the ratio and the gain moves the segment count, and so
+            # the heads' and the substrate's share, which moves the others.
+            # Once the passes repeat, the strings, the switch and the ratio
+            # may only rise and the gain only fall.
+            set ratio [ratio_above $high]
+            if {!$damped || [lindex $ratio 0] * $q > $s * [lindex $ratio 1]} {
+                dict set choice ratio $ratio
+            }
 
             # GAIN FOR THE OUTPUT HEADROOM
             set allowed [dict create]
@@ -480,14 +598,31 @@ namespace eval atisr::size {
                 dict set allowed $key [expr {($vdd / 2 - [dict get $design headroom]) / ($amplitude * $response)}]
             }
             set limit [gain_floor $allowed [dict get $design gain_min]]
-            dict set choice gain [gain_below [lindex $limit 0]]
+            set gain [gain_below [lindex $limit 0]]
+            if {!$damped || [lindex $gain 0] * $in < $fb * [lindex $gain 1]} {
+                dict set choice gain $gain
+            }
             dict set choice gain_limit $limit
+
+            # TRIM FOR THE SPREAD OF THE CUTOFF
+            # Only once the rest has settled, because the trim answers the
+            # spread about a cutoff that is 10 MHz at tt.
+            if {$choice ne $before} continue
+            set circuits [dict create]
+            foreach model [models] {
+                dict set circuits $model [circuit $design $tech $choice $model]
+            }
+            set trim [atisr::trim::choose $design $tech $choice $circuits]
+            dict set choice trim $trim
+            dict set choice side [atisr::trim::side $design $tech $trim]
 
             if {$choice eq $before} break
         }
         if {$choice ne $before} {
             error "atisr: the sizing did not settle in 30 passes"
         }
+        lassign [dict get $choice ratio] s q
+        span_reach [spans $design $tech $choice] [dict get $design span_target] [expr {double($s) / $q}]
         return [report_dict $design $tech $choice]
     }
 
@@ -521,26 +656,37 @@ namespace eval atisr::size {
         }
 
         # RATIO SIGMA FROM THE SEGMENTS
-        set res [dict get $tech res_xhigh_po]
-        set tt [dict merge [dict get $design corners tt] {name tt}]
-        set weff [expr {$width - [dict get $res width_cut]}]
-        set body [expr {[dict get $res sheet nom] * ($length - [dict get $res length_cut]) / $weff}]
-        set head [expr {[dict get $res head_ohm_um] / ($weff + [dict get $res head_width])}]
-        set segment_sigma [expr {sqrt(([dict get $res body_mismatch] * $body / sqrt($width * $length)) ** 2
-                                      + 2 * ([dict get $res head_mismatch] * $head / sqrt($width)) ** 2)
-                                 / ($body + 2 * $head)}]
+        set segment_sigma [segment_sigma $tech $width $length]
         set variance 0.0
         foreach key {R1fb R2fb} {
             set count [expr {[dict get $ngspice counts $key] * $parallel}]
             set variance [expr {$variance + $segment_sigma ** 2 / $count}]
         }
-        dict set result tau_ratio_sigma [expr {sqrt($variance)}]
+        set resistor_sigma [expr {sqrt($variance)}]
+        dict set result tau_ratio_sigma_resistors $resistor_sigma
 
-        set side [dict get $design mim_side_um]
-        dict set result C [dict create units [dict get $choice units] side_um $side \
-            farads [dict get $ngspice cint tt]]
+        set trim [dict get $choice trim]
+        dict set result C [dict create units [atisr::trim::units $trim [dict get $trim nominal]] \
+            side_um [dict get $choice side] farads [dict get $ngspice cint tt]]
+        lassign [dict get $choice switch] wn wp
         dict set result switch [dict create device_n nfet_01v8 device_p pfet_01v8 \
-            wn [dict get $choice switch] wp [dict get $choice switch] l [dict get $design switch_length_um]]
+            wn $wn wp $wp l [dict get $design switch_length_um]]
+
+        dict for {name corner} [dict get $design corners] {
+            dict set corner name $name
+            set terms {}
+            foreach model [models] {
+                lappend terms [switch_term [set $model] $tech $corner $name $wn $wp]
+            }
+            set term [tcl::mathfunc::max {*}$terms]
+            dict set result corners $name tau_sigma_switch $term
+            dict set result corners $name tau_sigma [expr {hypot($resistor_sigma, $term)}]
+            dict set result corners $name switch_sigma [switch_sigma $tech $corner $wn $wp]
+        }
+        set sigmas [dict map {name values} [dict get $result corners] {dict get $values tau_sigma}]
+        set worst [worst $sigmas max]
+        dict set result tau_ratio_sigma [dict get $sigmas $worst]
+        dict set result tau_ratio_sigma_corner $worst
 
         dict for {name corner} [dict get $design corners] {
             set on [dict get $ngspice ron $name]
@@ -565,6 +711,7 @@ namespace eval atisr::size {
         }
         dict set result fc_ideal_opamp_tt $values
         dict set result gain_limit [dict get $choice gain_limit]
+        dict set result trim [atisr::trim::report $design $tech $choice [dict create ngspice $ngspice silicon $silicon]]
         return [opamp $design $tech $result $ngspice $silicon]
     }
 
@@ -578,12 +725,24 @@ namespace eval atisr::size {
         lappend lines [format "R2/R1       %.3f (%s)" [dict get $result ratio] [join [dict get $result choice ratio] /]]
         lappend lines [format "segment     res_xhigh_po w = %.2f um, l = %.3f um (body %.3f um)" \
             [dict get $result segment width] [dict get $result segment length] [dict get $result segment body_length]]
-        lappend lines [format "C           %d MiM units of %.1f um, %.3f pF at tt" \
-            [dict get $result C units] [dict get $result C side_um] [expr {[dict get $result C farads] * 1e12}]]
+        set trim [dict get $result trim]
+        lappend lines [format "C           %d MiM units of %.3f um at the nominal code %d, %.3f pF at tt" \
+            [dict get $result C units] [dict get $result C side_um] [dict get $trim nominal] \
+            [expr {[dict get $result C farads] * 1e12}]]
+        lappend lines [format "trim        %d bits, %d fixed units, %d units a step, steps up to %.2f %% of C" \
+            [dict get $trim bits] [dict get $trim fixed] [dict get $trim lsb] [expr {100 * [dict get $trim step_max]}]]
+        lappend lines [format "            joining nfet_01v8 %s um (bit 0 first), l = %.2f um, shorting gates %.2f/%.2f um" \
+            [join [lmap width [dict get $trim join_wn] {format %g $width}] ", "] [dict get $trim join_l] \
+            [dict get $trim short_wn] [dict get $trim short_l]]
         lappend lines [format "switches    nfet_01v8 %.1f um, pfet_01v8 %.1f um, l = %.2f um" \
             [dict get $result switch wn] [dict get $result switch wp] [dict get $result switch l]]
-        lappend lines [format "tau ratio   sigma %.3f %% (design target %.3f %%)" \
-            [expr {100 * [dict get $result tau_ratio_sigma]}] [expr {100 * [dict get $design tau_sigma]}]]
+        set line [format "tau ratio   sigma %.3f %% at worst (%s), design target %.3f %%, resistors %.3f %%, with the switches" \
+            [expr {100 * [dict get $result tau_ratio_sigma]}] [dict get $result tau_ratio_sigma_corner] \
+            [expr {100 * [dict get $design tau_sigma]}] [expr {100 * [dict get $result tau_ratio_sigma_resistors]}]]
+        dict for {name values} [dict get $result corners] {
+            append line [format " %s %.3f %%," $name [expr {100 * [dict get $values tau_sigma]}]]
+        }
+        lappend lines [string trimright $line ,]
         lappend lines "" [format "%-6s %8s %8s %10s %10s" resistor series parallel "ohm (tt)" "body um2"]
         foreach key {R1fb R1in R2fb R2in} {
             set values [dict get $result resistors $key]
@@ -593,7 +752,7 @@ namespace eval atisr::size {
         lappend lines "" "Cutoff (MHz) against m, op-amp at [format %g [expr {[dict get $design gbw_hz] / 1e6}]] MHz.\
             ngspice drops the res_xhigh_po body temperature coefficient, silicon keeps it."
         set duties [dict keys [dict get $result fc_ideal_opamp_tt]]
-        set header [format "%-6s %-8s %6s %6s" corner model "Ron" share]
+        set header [format "%-12s %-8s %6s %6s" corner model "Ron" share]
         foreach m $duties {
             append header [format " %7s" "m=$m"]
         }
@@ -601,7 +760,7 @@ namespace eval atisr::size {
         lappend lines $header
         dict for {name values} [dict get $result corners] {
             foreach model [models] {
-                set line [format "%-6s %-8s %6.0f %6.3f" $name $model [dict get $values ron] [dict get $values share]]
+                set line [format "%-12s %-8s %6.0f %6.3f" $name $model [dict get $values ron] [dict get $values share]]
                 foreach {m fc} [dict get $values fc $model] {
                     append line [format " %7.3f" [expr {$fc / 1e6}]]
                 }
@@ -609,11 +768,12 @@ namespace eval atisr::size {
                 lappend lines $line
             }
         }
-        set line [format "%-6s %-8s %6s %6s" tt ideal "" ""]
+        set line [format "%-12s %-8s %6s %6s" tt ideal "" ""]
         foreach {m fc} [dict get $result fc_ideal_opamp_tt] {
             append line [format " %7.3f" [expr {$fc / 1e6}]]
         }
         lappend lines $line "(ideal: the same circuit with an ideal op-amp)"
+        lappend lines {*}[atisr::trim::text $trim $design]
 
         set opamp [dict get $result opamp]
         dict with opamp {}
@@ -798,14 +958,16 @@ namespace eval atisr::size {
         set offset [expr {3 * [offset_sigma $avt $pair_area $mirror_area $ratio]}]
 
         # SUPPLY CURRENT
+        # Two switches, each gate charged once a period through its chain.
         set gates [expr {[dict get $result switch wn] * [dict get $result switch l]
                          * [dict get $process cgg_f_per_um2 nfet_01v8]
                          + [dict get $result switch wp] * [dict get $result switch l]
                          * [dict get $process cgg_f_per_um2 pfet_01v8]}]
         set supplies [dict create]
         dict for {name corner} [dict get $design corners] {
-            set clock [expr {[dict get $design driver_factor] * 2 * $gates * [dict get $corner vdd]
-                             * [dict get $design clock_hz]}]
+            set factor [dict get $tech clock_driver charge_factor [condition $tech $corner]]
+            set clock [expr {$factor * 2 * $gates * [dict get $corner vdd] * [dict get $design clock_hz]
+                             + [dict get $design phase_logic_amps]}]
             dict set supplies $name [expr {[dict get $design bias_amps] + $tail
                 + [dict get $design class_ab_amps] + [dict get $design output_quiescent_amps] + $clock}]
         }
