@@ -119,10 +119,29 @@ test size-mim-hand {a 10 um MiM unit gives ca (10 + dw)^2 at each corner} -body 
 test size-cutoff-hand {with no switch, gap or dump and an ideal op-amp the cutoff is 1/(2 pi Reff C)} -body {
     set circuit [dict create clock 100e6 gaps {tt 0} vg 0 \
         resistors {tt {R1fb 4000.0 R1in 5000.0 R2fb 7000.0 R2in 8750.0}} \
-        ron {tt 0.0} cx {tt {1 0.0 2 0.0}} cint {tt 3e-12}]
+        ron {tt 0.0} cx {tt {1 0.0 2 0.0}} cj {tt 0.0} cint {tt 3e-12} \
+        substrate {tt {R1fb 0.0 R1in 0.0 R2fb 0.0 R2in 0.0}}]
     set fc [atisr::size::cutoff $circuit tt 0.5 0]
     set hand [expr {(0.5 / 4000 + 0.5 / 7000) / (2 * acos(-1) * 3e-12)}]
     expr {abs($fc / $hand - 1) < 1e-12}
+} -result 1
+
+# At m = 0.4 set 1 is open for 6 ns and set 2 for 4 ns, each x node
+# charging through Rin || Rfb = 5 k. Set 1 has only the junction, which
+# empties at once. Set 2's strings give up their charge with their slowest
+# mode, 10 k 1 pF / pi^2, over its 6 ns closed.
+test size-cutoff-dump {a floating x node dumps only the charge that it reaches in its phases} -body {
+    set pi [expr {acos(-1)}]
+    set circuit [dict create clock 100e6 gaps {tt 0} vg 0 \
+        resistors {tt {R1fb 10000.0 R1in 10000.0 R2fb 10000.0 R2in 10000.0}} \
+        ron {tt 0.0} cj {tt 0.2e-12} cx {tt {1 0.2e-12 2 0.8e-12}} cint {tt 3e-12} \
+        substrate {tt {R1fb 0.0 R1in 0.0 R2fb 1e-12 R2in 0.8e-12}}]
+    set one [expr {0.2e-12 * (1 - exp(-6e-9 / (0.2e-12 * 5000)))}]
+    set a [expr {exp(-4e-9 / (0.8e-12 * 5000))}]
+    set b [expr {exp(-6e-9 / (10000 * 1e-12 / $pi ** 2))}]
+    set two [expr {0.2e-12 * (1 - $a) + 0.6e-12 * (1 - $a) * (1 - $b) / (1 - $a * $b)}]
+    set hand [expr {(0.4 / 10000 + 0.6 / 10000 + 100e6 * ($one + $two) / 2) / (2 * $pi * 3e-12)}]
+    expr {abs([atisr::size::cutoff $circuit tt 0.4 0] / $hand - 1) < 1e-12}
 } -result 1
 
 # With a one-pole op-amp the denominator is Gf (1 + s b + s^2 a), where
@@ -133,7 +152,8 @@ test size-cutoff-opamp {a 70 MHz op-amp at G = 0.8 lowers a 9.95 MHz cutoff to t
     set R [expr {1 / (2 * $pi * 3e-12 * 9.95e6)}]
     set circuit [dict create clock 100e6 gaps {tt 0} vg 0 \
         resistors [list tt [list R1fb $R R1in [expr {$R / 0.8}] R2fb $R R2in [expr {$R / 0.8}]]] \
-        ron {tt 0.0} cx {tt {1 0.0 2 0.0}} cint {tt 3e-12}]
+        ron {tt 0.0} cx {tt {1 0.0 2 0.0}} cj {tt 0.0} cint {tt 3e-12} \
+        substrate {tt {R1fb 0.0 R1in 0.0 R2fb 0.0 R2in 0.0}}]
     set fc [atisr::size::cutoff $circuit tt 0.5 70e6]
     set tau [expr {3e-12 * $R}]
     set wt [expr {2 * $pi * 70e6}]

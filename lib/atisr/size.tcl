@@ -264,7 +264,28 @@ namespace eval atisr::size {
             error "atisr: the gap leaves no conduction at m = $m"
         }
         set gain [expr {$R1fb / $R1in}]
-        set dump [expr {$clock * ([dict get $circuit cx $name 1] + [dict get $circuit cx $name 2])}]
+        # The long strings of the high-R set need a good part of a phase
+        # to settle. While its set is open, a floating x node charges
+        # through Rin || Rfb, and while it is closed the strings give up
+        # their charge with their slowest mode, RC / pi^2, so only part of
+        # the charge is dumped each period. The switch's junction empties
+        # at once through Ron.
+        set dump 0.0
+        foreach set {1 2} closed [list $duty1 $duty2] {
+            set cx [dict get $circuit cx $name $set]
+            set cj [dict get $circuit cj $name]
+            set in [dict get $circuit resistors $name R${set}in]
+            set fb [dict get $circuit resistors $name R${set}fb]
+            set line 0.0
+            foreach key [list R${set}in R${set}fb] {
+                set line [expr {max($line, [dict get $circuit resistors $name $key]
+                    * [dict get $circuit substrate $name $key] / $pi ** 2)}]
+            }
+            set a [expr {$cx > 0 ? exp(-(1 - $closed) * $T / ($cx * $in * $fb / ($in + $fb))) : 0.0}]
+            set b [expr {$line > 0 ? exp(-$closed * $T / $line) : 0.0}]
+            set dump [expr {$dump + $clock * ($cj * (1 - $a)
+                + ($cx - $cj) * (1 - $a) * (1 - $b) / (1 - $a * $b))}]
+        }
         set gf [expr {$duty1 / ($R1fb + $on * (1 + $R1fb / $R1in))
                       + $duty2 / ($R2fb + $on * (1 + $R2fb / $R2in))
                       + $dump / (1 + $gain)}]
@@ -319,6 +340,7 @@ namespace eval atisr::size {
             }
             dict set circuit ron $name [ron $tech $corner $wn $wp]
             set junction [switch_farads $tech $corner $wn $wp]
+            dict set circuit cj $name $junction
             # A resistor string whose end steps by dV gives up a third of
             # its distributed charge C dV at that end.
             foreach set {1 2} {
@@ -563,7 +585,7 @@ namespace eval atisr::size {
             set span_target [dict get $design span_target]
             # The search keeps q, so R1 stays where the length put it. A
             # span out of reach takes the largest ratio here and fails once
-            # the sizing has settled.
+            # the rest has settled.
             lassign [dict get $choice ratio] s q
             set low 1.0
             set high [dict get $design ratio_max]
@@ -608,6 +630,8 @@ namespace eval atisr::size {
             # Only once the rest has settled, because the trim answers the
             # spread about a cutoff that is 10 MHz at tt.
             if {$choice ne $before} continue
+            lassign [dict get $choice ratio] s q
+            span_reach [spans $design $tech $choice] $span_target [expr {double($s) / $q}]
             set circuits [dict create]
             foreach model [models] {
                 dict set circuits $model [circuit $design $tech $choice $model]
@@ -621,8 +645,6 @@ namespace eval atisr::size {
         if {$choice ne $before} {
             error "atisr: the sizing did not settle in 30 passes"
         }
-        lassign [dict get $choice ratio] s q
-        span_reach [spans $design $tech $choice] [dict get $design span_target] [expr {double($s) / $q}]
         return [report_dict $design $tech $choice]
     }
 
