@@ -5,7 +5,9 @@ The plan of the Switched-2R proof block was read by reviewers who had no
 part in it and who had only the requirements and the plan. Each finding
 below came with a failing case worked through with the kit's models. The
 plan was fixed for every one, and no limit was eased. A second reading of
-the plan added R9, and the simulations of the sizing found R10 to R12.
+the plan added R9, and the simulations of the sizing found R10 to R12. The
+C trim that answers R9 was read once more in the same way, with the sizing
+as it then stood, and that reading found R13 to R16.
 
 "Not built yet" means that the part which the test or run covers does not
 exist in the project yet. Those items stand in ``signoff/pending``.
@@ -165,3 +167,78 @@ exist in the project yet. Those items stand in ``signoff/pending``.
        Vsg under the supply less the pair's headroom at the cold corner.
      - the op-amp device characterisation (``tech/characterise/opamp``);
        the op-amp bench is not built yet
+   * - R13
+     - The τ-ratio budget counted only the resistors. At the cold corner
+       the switch nfet sits below threshold at vcm, and a mismatch run of
+       80 switches of 12 × 10/0.15 µm at −40 °C gave σRon/Ron = 2.77 %.
+       With Ron at 20 % of R1fb that adds 0.47 % to τ1 and 0.21 % to τ2,
+       so the ratio's σ is about 0.56 % against the row's 0.5 %.
+     - high
+     - The switch's σ of g is measured at every device condition (one
+       finger, 500 draws), and the sizing carries each set's switch
+       weighted by its share of the set. The target is split by variance,
+       30 % to the switches, which brings the design to 260/70 µm switches
+       and four resistor strings, 0.210 % at worst (cold). The split was
+       chosen from a study of seven splits for segment count, span and
+       supply.
+     - ``size-sigma``, ``trim-switch-sigma-hand`` and
+       ``trim-switch-term-hand``; the predicted σ against a 40-sample Monte
+       Carlo of both sets with their switches at cold (``tests/tau.test``,
+       0.212 % against 0.210 %); the 12-finger second method of the
+       switch characterisation (2.73 % against 2.49 %); spec:tau_ratio is
+       not built yet
+   * - R14
+     - The reach rows cannot see silicon. ngspice drops the resistor's
+       temperature coefficient, so a trim of 0.87 to 1.02 times nominal
+       passes both reach rows at all five corners, while the silicon
+       model then gives 11.06 MHz at m = 0.2 with every bit set at fast and
+       8.97 MHz at m = 0.8 with none at cold_high_rc. Nothing compared the
+       silicon column with a simulation, and a flipped sign of the body
+       coefficient would pass every test.
+     - high
+     - The trim is sized on the worse of the two models at every corner
+       and crossing. The silicon column is compared with switched
+       transients whose res_xhigh_po lengths are scaled by the kit model's
+       own temperature factor, at fast with every bit set and at
+       cold_high_rc with none.
+     - ``silicon-fast`` and ``silicon-cold_high_rc`` (silicon column,
+       3 %), ``silicon-ngspice-fast`` and ``silicon-ngspice-cold_high_rc``
+       (ngspice column, 3 %), ``silicon-flipped-fast`` and
+       ``silicon-flipped-cold_high_rc`` (a copy of the process file with
+       the body tc1 sign flipped must miss), all against the record of
+       the study "Silicon column of the sizing against switched
+       transients"; ``silicon-cold_high_rc`` is a listed miss
+       (the transient 3.07 % above the model, run of 2026-12-24); the
+       other five hold
+   * - R15
+     - A trim of 0.7 to 1.2 times nominal leaves a trimmed part far from
+       m = 0.5. At fast silicon with every bit set fc(0.5) is 12.2 MHz and
+       10 MHz needs m = 0.255. At cold_high_rc silicon with none set fc(0.5)
+       is 9.28 MHz and 10 MHz needs m = 0.624. IM3 is held at m = 0.5 only.
+     - medium
+     - The sizing requires some code within half a step of 10 MHz at m =
+       0.5 at every corner and crossing in both models, with every step
+       under 10 %. It chose 21 fixed units and groups of 2 to 16 units, 0.64
+       to 1.55 times nominal, with a least margin of 0.58 %. Four bits that
+       cannot cover stop the sizing with the corner that misses.
+     - ``trim-cover-sized``, ``trim-cover-limit``, ``trim-cover-order``,
+       ``trim-given``, ``trim-step-limit`` and ``trim-three-bits``; the
+       reach study on the sized design with the trim, ``reach-low-every``,
+       ``reach-high-every`` and ``reach-tt-span`` (``tests/reach.test``,
+       ngspice view with ideal switches); spec:reach_low and spec:reach_high
+       are not built yet
+   * - R16
+     - The trim gates overload vg. A transmission gate sized for a 1 GHz
+       zero at cold needs 44 fingers for four bits, and an on gate puts its
+       whole channel on vg (40.6 fF a finger against 11.6 fF off), about
+       1.27 pF at the nominal code against a 0.3 pF budget. fc at tt rises
+       from 10.00 to 10.26 MHz and the feedback factor in the gap falls
+       from 0.9 to 0.63.
+     - medium
+     - The joining gate is an nfet alone, sized in whole fingers at
+       cold_high_rc for a zero at 250 MHz (10, 30, 60 and 110 µm), the
+       shorting gate is minimum size, and the vg capacitance of each code
+       (2.3 fF/µm on, 0.7 fF/µm off) enters the cutoff model.
+     - ``trim-join-hand`` and ``trim-vg-hand``; the joining and shorting
+       gates are drawn in the silicon column's transients; spec:phase_margin
+       with every bit set is not built yet

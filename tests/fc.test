@@ -84,6 +84,18 @@ proc planted {m frequency text} {
     return [dict replace $logs $path $log]
 }
 
+# FIGURES
+foreach m $duties {
+    if {[catch {
+        lassign [transient_fit $logs $m] gain measured
+        set predicted [dict get $sizes fc_ideal_opamp_tt $m]
+        puts [format "fc: m = %s, G %.4f, transient %.3f MHz, atisr %.3f MHz (%+.2f %%)" $m $gain \
+            [expr {$measured / 1e6}] [expr {$predicted / 1e6}] [expr {100 * ($measured / $predicted - 1)}]]
+    } message]} {
+        puts "fc: m = $m, $message"
+    }
+}
+
 # CUTOFF AGAINST ATISR
 test fc-tt-20 {the transient cutoff at m = 0.2 lies within 3 % of the ideal op-amp prediction} -body {
     compare_fc 0.2

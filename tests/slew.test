@@ -85,6 +85,21 @@ proc planted {name figure text} {
     return [dict replace $logs $path $log]
 }
 
+# FIGURES
+foreach name $corners {
+    foreach figure {slope current} scale {1e6 1e-6} symbol {V/us uA} {
+        if {[catch {
+            set value [measured $logs $name $figure]
+            set prediction [dict get $predicted $name $figure]
+            puts [format "slew: %s %s, transient %.2f %s, atisr %.2f %s (%+.2f %%)" $name $figure \
+                [expr {$value / $scale}] $symbol [expr {$prediction / $scale}] $symbol \
+                [expr {100 * ($value / $prediction - 1)}]]
+        } message]} {
+            puts "slew: $name $figure, $message"
+        }
+    }
+}
+
 # SLOPE AGAINST THE NEED
 test slew-tt-slope {the largest output slope at tt lies within 10 % of the slew need} -body {
     compare tt slope

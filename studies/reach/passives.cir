@@ -1,6 +1,6 @@
-Switched-2R integrator passives at one corner
+Switched-2R integrator strings and trimmed C at one corner
 .include corner.spice
-.include sizes.spice
+.include network.spice
 .include case.spice
 
 .param vcm_level={vdd/2} probe_volts=10m
@@ -9,31 +9,24 @@ Switched-2R integrator passives at one corner
 * COMMON MODE
 vcm vcm 0 {vcm_level}
 
-* INTEGRATOR RESISTORS
+* RESISTOR STRINGS
 vr1in r1in 0 {vcm_level+probe_volts}
-xr1in r1in vcm 0 sky130_fd_pr__res_xhigh_po_5p73 l={l_r1in}
+xr1in r1in vcm string_r1in
 vr1fb r1fb 0 {vcm_level+probe_volts}
-xr1fb r1fb vcm 0 sky130_fd_pr__res_xhigh_po_5p73 l={l_r1fb}
+xr1fb r1fb vcm string_r1fb
 vr2in r2in 0 {vcm_level+probe_volts}
-xr2in r2in vcm 0 sky130_fd_pr__res_xhigh_po_5p73 l={l_r2in}
+xr2in r2in vcm string_r2in
 vr2fb r2fb 0 {vcm_level+probe_volts}
-xr2fb r2fb vcm 0 sky130_fd_pr__res_xhigh_po_5p73 l={l_r2fb}
+xr2fb r2fb vcm string_r2fb
 
-* RESISTOR PROBES
-vr_short r_short 0 {vcm_level+probe_volts}
-xr_short r_short vcm 0 sky130_fd_pr__res_xhigh_po_5p73 l={l_short}
-vr_long r_long 0 {vcm_level+probe_volts}
-xr_long r_long vcm 0 sky130_fd_pr__res_xhigh_po_5p73 l={l_long}
-
-* INTEGRATOR CAPACITOR
-vc c 0 dc {vcm_level} ac 1
-xc c vcm sky130_fd_pr__cap_mim_m3_1 w={side_c} l={side_c}
-
-* CAPACITOR PROBES
-vc_small c_small 0 dc {vcm_level} ac 1
-xc_small c_small vcm sky130_fd_pr__cap_mim_m3_1 w={side_small} l={side_small}
-vc_large c_large 0 dc {vcm_level} ac 1
-xc_large c_large vcm sky130_fd_pr__cap_mim_m3_1 w={side_large} l={side_large}
+* TRIMMED C
+* The top plate is driven, as vg is in the integrator, and the bottom plate sits at the common mode.
+vc_set c_set 0 dc {vcm_level} ac 1
+xc_set c_set vcm trim_bank code={code_set}
+vc_clear c_clear 0 dc {vcm_level} ac 1
+xc_clear c_clear vcm trim_bank code={code_clear}
+vc_nominal c_nominal 0 dc {vcm_level} ac 1
+xc_nominal c_nominal vcm trim_bank code={code_nominal}
 
 .control
 set num_threads=1
@@ -43,15 +36,18 @@ let r1in = probe_volts/(-i(vr1in))
 let r1fb = probe_volts/(-i(vr1fb))
 let r2in = probe_volts/(-i(vr2in))
 let r2fb = probe_volts/(-i(vr2fb))
-let r_short = probe_volts/(-i(vr_short))
-let r_long = probe_volts/(-i(vr_long))
-print r1in r1fb r2in r2fb r_short r_long
+print r1in
+print r1fb
+print r2in
+print r2fb
 
 ac lin 1 1meg 1meg
-let c = abs(imag(i(vc)))/(2*pi*frequency)
-let c_small = abs(imag(i(vc_small)))/(2*pi*frequency)
-let c_large = abs(imag(i(vc_large)))/(2*pi*frequency)
-print c c_small c_large
+let c_set = real(abs(imag(i(vc_set)))/(2*pi*frequency))
+let c_clear = real(abs(imag(i(vc_clear)))/(2*pi*frequency))
+let c_nominal = real(abs(imag(i(vc_nominal)))/(2*pi*frequency))
+print c_set
+print c_clear
+print c_nominal
 .endc
 
 .end

@@ -7,7 +7,10 @@ namespace eval sw2r_fc {
         settle 200e-9 window 2e-6 max_step 1e-9 reltol 1e-4 gain 1e5
         load_ohms 10e3 load_farads 1e-12 finger 10.0 diffusion 0.29 steady 2e-3
         corner tt library {} tones {} measure gain guard 0.5e-9 method {}
+        trim {} body_factor {} tstep {}
     }
+
+    variable length_cut 0.0592   ;# um, the kit's leff = l - 0.0592 of res_xhigh_po
 
     variable ends {
         R1in {vin x1} R1fb {vout x1} R2in {vin x2} R2fb {vout x2}
@@ -44,9 +47,15 @@ namespace eval sw2r_fc {
     # sines of the same amplitude in series with the input. With measure
     # peaks the deck prints the largest output slope and op-amp current of
     # the window instead of the gain, and method sets the integration.
+    #
+    # trim draws the C trim at that code with its gates instead of the
+    # nominal C as plain units. body_factor scales the body of every
+    # resistor segment, leff = l - length_cut, by that factor. tstep sets
+    # the gain deck's print step apart from max_step.
     proc deck {sizes m fin gap {options {}}} {
         variable defaults
         variable ends
+        variable length_cut
         global env
         set options [dict merge $defaults $options]
         dict with options {}
@@ -89,7 +98,14 @@ namespace eval sw2r_fc {
         if {[llength $tones] > 1} {
             set input "tones [join [lmap tone $tones {number $tone}] {, }] Hz"
         }
-        set lines [list "Switched-2R lossy integrator at $corner, m = $m, $input"]
+        set title "Switched-2R lossy integrator at $corner, m = $m, $input"
+        if {$trim ne ""} {
+            append title ", trim code $trim"
+        }
+        if {$body_factor ne ""} {
+            append title ", resistor bodies times [number $body_factor]"
+        }
+        set lines [list $title]
         if {$library eq ""} {
             lappend lines ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt"
         } else {
@@ -118,6 +134,11 @@ namespace eval sw2r_fc {
         }
 
         lappend lines "" "* RESISTORS"
+        set length [dict get $sizes segment length]
+        if {$body_factor ne ""} {
+            atisr::ramp::check "body factor" $body_factor
+            set length [number [expr {$length_cut + ($length - $length_cut) * $body_factor}]]
+        }
         dict for {name pins} $ends {
             lassign $pins from to
             set series [dict get $sizes resistors $name series]
@@ -127,7 +148,7 @@ namespace eval sw2r_fc {
                 set node $from
                 for {set segment 1} {$segment <= $series} {incr segment} {
                     set next [expr {$segment == $series ? $to : "${label}_${string}_$segment"}]
-                    lappend lines "x${label}_${string}_$segment $node $next 0 sky130_fd_pr__res_xhigh_po_5p73 l=[dict get $sizes segment length]"
+                    lappend lines "x${label}_${string}_$segment $node $next 0 sky130_fd_pr__res_xhigh_po_5p73 l=$length"
                     set node $next
                 }
             }
@@ -151,12 +172,20 @@ namespace eval sw2r_fc {
 
         lappend lines "" "* INTEGRATOR"
         set side [dict get $sizes C side_um]
-        for {set unit 1} {$unit <= [dict get $sizes C units]} {incr unit} {
+        set units [dict get $sizes C units]
+        if {$trim ne ""} {
+            set side [dict get $sizes trim side_um]
+            set units [dict get $sizes trim fixed]
+        }
+        for {set unit 1} {$unit <= $units} {incr unit} {
             lappend lines "xc_$unit vg vout sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
         }
         lappend lines "eamp vout vcm vcm vg [number $gain]" \
             "rload vout vcm [number $load_ohms]" \
             "cload vout vcm [number $load_farads]"
+        if {$trim ne ""} {
+            lappend lines {*}[trim_lines [dict get $sizes trim] $trim $finger $diffusion]
+        }
 
         # Place the start of the run in the middle of phase 2, so that set 2
         # conducts at the operating point and no edge falls at time 0. With
@@ -182,9 +211,16 @@ namespace eval sw2r_fc {
             }
         }
 
+        # ngspice takes its first steps from tstep. At a max_step of 0.1 ns
+        # and the same tstep, the fast deck with every trim bit set stops
+        # within the first 30 ps with "timestep too small", and at a tstep
+        # of 1 ns it runs.
+        if {$tstep eq ""} {
+            set tstep $max_step
+        }
         lappend lines "" ".control" "set num_threads=1" \
             "save in_sin in_cos out_sin out_cos" \
-            "tran [number $max_step] [number $stop] 0 [number $max_step]"
+            "tran [number $tstep] [number $stop] 0 [number $max_step]"
 
         # One bin for each half of the window, and the gain of the whole
         # window is printed only when the halves agree. Numerical noise
@@ -214,6 +250,54 @@ namespace eval sw2r_fc {
             "print gain_first" "print gain_second" "print gain" "end" \
             "quit" ".endc" ".end"
         return "[join $lines \n]\n"
+    }
+
+    # Trim groups at a code, each with its bottom plate at vout and its
+    # top plate t<bit>. A set bit's nfet joins the top plate to vg, and a
+    # clear bit's transmission gate shorts it to vout.
+    proc trim_lines {trim code finger diffusion} {
+        set bits [dict get $trim bits]
+        set last [expr {(1 << $bits) - 1}]
+        if {![string is integer -strict $code] || $code < 0 || $code > $last} {
+            error "sw2r_fc: trim code $code is outside 0 to $last"
+        }
+        if {[llength [dict get $trim join_wn]] != $bits} {
+            error "sw2r_fc: the trim has [llength [dict get $trim join_wn]] joining gates for $bits bits"
+        }
+        set side [dict get $trim side_um]
+        set lines {}
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set top t$bit
+            set on [expr {($code >> $bit) & 1}]
+            lappend lines "" "* TRIM BIT $bit, [expr {$on ? "SET" : "CLEAR"}]"
+            for {set unit 1} {$unit <= [dict get $trim lsb] << $bit} {incr unit} {
+                lappend lines "xt${bit}_$unit $top vout sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+            }
+
+            set width [lindex [dict get $trim join_wn] $bit]
+            set fingers [expr {$width / $finger}]
+            if {![whole $fingers] || round($fingers) < 1} {
+                error "sw2r_fc: join_wn = $width um of bit $bit is not a whole number of $finger um fingers"
+            }
+            set gate [expr {$on ? "vdd" : "0"}]
+            set geometry [drain $finger $diffusion]
+            for {set index 1} {$index <= round($fingers)} {incr index} {
+                lappend lines "xj${bit}_$index $top $gate vg 0 sky130_fd_pr__nfet_01v8 w=$finger l=[dict get $trim join_l] $geometry"
+            }
+
+            foreach type {n p} on_gate {vdd 0} off_gate {0 vdd} body {0 vdd} {
+                set width [dict get $trim short_w$type]
+                set gate [expr {$on ? $off_gate : $on_gate}]
+                lappend lines "xk${bit}$type $top $gate vout $body sky130_fd_pr__${type}fet_01v8 w=$width l=[dict get $trim short_l] [drain $width $diffusion]"
+            }
+        }
+        return $lines
+    }
+
+    proc drain {width diffusion} {
+        set area [number [expr {$diffusion * $width}]]
+        set perimeter [number [expr {2 * ($width + $diffusion)}]]
+        return "ad=$area as=$area pd=$perimeter ps=$perimeter"
     }
 
     # Control lines that print the largest |d vout / dt| (slope) and the
@@ -248,6 +332,66 @@ namespace eval sw2r_fc {
             "let slope = rate_max" "let current = drive_max" \
             "print slope" "print current" "quit" ".endc" ".end"]
         return $lines
+    }
+
+    # KIT BODY COEFFICIENTS
+    # Read from the kit's own model files rather than tech/sky130.tcl, so
+    # that a wrong coefficient there shows against a transient.
+    variable numeral {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
+    # The one line of a kit file that starts with prefix, matched in full
+    # by pattern. Returns the pattern's groups.
+    proc kit_line {path prefix pattern} {
+        if {![file readable $path]} {
+            error "sw2r_fc: cannot read $path"
+        }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        set found {}
+        foreach line [split $text \n] {
+            if {[string first $prefix $line] == 0} {
+                lappend found [string trimright $line]
+            }
+        }
+        if {[llength $found] != 1} {
+            error "sw2r_fc: [file tail $path] has [llength $found] lines that start with \"$prefix\", not one"
+        }
+        set groups [regexp -inline "^$pattern\$" [lindex $found 0]]
+        if {[llength $groups] == 0} {
+            error "sw2r_fc: cannot read \"[lindex $found 0]\" in [file tail $path]"
+        }
+        return [lrange $groups 1 end]
+    }
+
+    # tc1, tc2, tnom and the sheet resistance of the res_xhigh_po body for
+    # the resistor parameter file res (nom, low or high). The sheet is
+    # taken at corner_factor 1 and without process spread, as
+    # atisr::deck::kit_library sets them.
+    proc body_coefficients {pdk res} {
+        variable numeral
+        if {$res ni {nom low high}} {
+            error "sw2r_fc: no resistor parameter file for res $res"
+        }
+        set folder [file join $pdk sky130A libs.tech combined continuous]
+        set n "($numeral)"
+        lassign [kit_line [file join $folder models_resistors.spice] ".model resbody " \
+            "\\.model resbody r tc1 = \\{$n\\s*(\[-+\])\\s*$n\\*sw_sky130_fd_pr__res_xhigh_po_rs\\} tc2 = $n tnom = $n"] \
+            constant sign slope tc2 tnom
+        lassign [kit_line [file join $folder parameters_res_$res.spice] ".param sw_sky130_fd_pr__res_xhigh_po_rs " \
+            "\\.param sw_sky130_fd_pr__res_xhigh_po_rs = \\{$n\\+corner_factor\\*$n\\} \\+ process_mc_factor\\*MC_PR_SWITCH\\*GAUSS\\($numeral,$numeral,1\\)"] \
+            base shift
+        set sheet [expr {$base + $shift}]
+        set tc1 [expr {$constant + ($sign eq "-" ? -$slope : $slope) * $sheet}]
+        return [dict create tc1 $tc1 tc2 [expr {double($tc2)}] tnom [expr {double($tnom)}] sheet $sheet]
+    }
+
+    # Temperature factor of the body at a corner {res temp ...}.
+    proc body_factor {pdk corner} {
+        set coefficients [body_coefficients $pdk [dict get $corner res]]
+        dict with coefficients {}
+        set delta [expr {[dict get $corner temp] - $tnom}]
+        return [expr {1 + $tc1 * $delta + $tc2 * $delta ** 2}]
     }
 
     # The gain that a deck's log prints, which must be a positive number.

@@ -2,7 +2,7 @@
 
 Atisr sizes switched-resistor lossy integrators whose time constant is set by the duty cycle of a clock. We prove it on a single-ended Switched-2R integrator on SKY130, drawn by our own Magic Tcl and signed off with `signoff`.
 
-The ramp engine is coded and its ideal-switch decks match the paper's simulations. The tool sizes the integrator's gain, resistors, capacitor and switches. The resistor segment, the MiM unit and the guarded input pair are drawn and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The op-amp sizing, the netlists, the op-amp, the switches and the integrator itself are not built yet, and every open item stands in `signoff/pending`.
+The ramp engine is coded and its ideal-switch decks match the paper's simulations. The tool sizes the integrator's gain, resistors, switches, C and its 4-bit trim over five corners and the crossings of the ranges, and the op-amp's slew need, tail, output-stage current, matching areas and supply. The resistor segment, the MiM unit and the guarded input pair are drawn and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The netlists and benches, the op-amp, the switches, the trim, the phase generator and the integrator itself are not built yet, and every open item stands in `signoff/pending`.
 
 ## Commands
 

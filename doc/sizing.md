@@ -12,20 +12,50 @@ and whose input conductance is G·Gf. The terms carry the corrections of the pla
 
 - Each switch is the shared leg of a T of Rin, Rfb and Ron, so a set acts as Rfb + Ron·(1 + Rfb/Rin), that is Rfb + Ron·(1 + G).
 - The gap g shortens both phases.
-- Each floating x node sits at (G·vin + vout)/(1 + G) and dumps Cx times that into the virtual ground once a period. Cx is the switch's off-state junction capacitance on the x side plus a third of the substrate capacitance of the two resistors of the set, which is the charge a resistor string gives up at one end when that end steps.
-- The op-amp is a single pole at its gain-bandwidth, loaded at vg by C and the virtual-ground budget, with a noise gain of 1 + G at DC. The cutoff is where |H| falls by 3 dB from its DC value.
+- Each floating x node heads for (G·vin + vout)/(1 + G) and dumps Cx times the voltage it has reached into the virtual ground once a period. Cx is the switch's off-state junction capacitance on the x side plus a third of the substrate capacitance of the two resistors of the set, which is the charge a resistor string gives up at one end when that end steps. The strings of the high-R set do not settle within a phase. While the set is open, x charges through Rin ∥ Rfb with time constant Cx·(Rin ∥ Rfb). While it is closed, the junction empties at once through Ron, but the strings give up their charge with their slowest mode, R·C/π² of the slower string. With a the part of x's step left at the end of the open phase and b the part of the strings' charge left at the end of the closed phase, the periodic state dumps Cj·(1 − a) + (Cx − Cj)·(1 − a)(1 − b)/(1 − a·b) a period. A first model that took the whole step, with segments of 15.5 µm, lay 9 to 13 % above switched transients at fast and cold_high_rc. With the present sizes the switched transients lie 0.75 to 3.16 % above this one (`tests/fc.test` at tt, `tests/silicon.test` at fast and cold_high_rc, runs of 2026-12-24), so the model's cutoff lies low. A larger dump raises the cutoff, so the model most likely takes too little of the strings' charge; no run has yet split this error into its terms.
+- The op-amp is a single pole at its gain-bandwidth, loaded at vg by C, the virtual-ground budget and the trim's joining gates at the code in use, with a noise gain of 1 + G at DC. The cutoff is where |H| falls by 3 dB from its DC value.
 
 Every figure is given for two resistor models. The "ngspice" model is what the kit's ngspice simulation does, where the res_xhigh_po body has no temperature coefficient because its resistance is an expression. The "silicon" model applies the model's own coefficients (design review R10). Sign-off simulates the first, and the part follows the second, so a check takes the worse of the two.
+
+The device figures come from `tclsh tech/characterise/run.tcl` at five device conditions (tt, ss and ff at the corners' supplies, hot and cold), and a corner or crossing takes the condition with its process, supply and temperature.
+
+## C trim
+
+C is a fixed group of MiM units and four binary groups of one unit size. A group's bottom plate sits at vout. When its bit is set, an nfet_01v8 joins the top plate to vg. When it is clear, a minimum transmission gate (0.42/0.15 µm) shorts the top plate to vout, so the group holds no charge. The code that gives 10.0 MHz at m = 0.5 and tt is the nominal code, and C at that code is the design's 3 pF. The unit's side follows from that, on the 5 nm grid.
+
+The sizing chooses the fixed units, the units of the least significant group and the nominal code. It takes fc at m = 0.5 with every bit set and with none at the five corners and at the crossings of the ranges (ss and ff at −40 and 85 °C with high and low passives, tt with mixed passives), in both models. The highest fc with every bit set must lie under 10 MHz, and the lowest with none above it, each by half the step at that end, so that some code lands within half a step of 10 MHz everywhere. Every step between adjacent codes must stay under 10 % of C. Of the trims that cover, the one with the finest step wins, and then the one with the widest margin. Candidates are screened by scaling the present cutoffs by C and then checked with the full model. Four bits that cannot cover stop the sizing with the corner and model that miss.
+
+Each joining nfet is sized in whole 10 µm fingers so that its on-resistance and its group place a zero at 250 MHz at the corner where that zero is lowest (cold_high_rc). An on gate puts its whole channel on vg (2.3 fF/µm against 0.7 fF/µm off, from the characterisation), so the vg capacitance of each code enters the cutoff model. The zero itself is left out of the model, because at 10 MHz it shifts the phase by about 2°.
+
+## τ-ratio σ
+
+The ratio τ1/τ2 follows the two sets as they act, Rfb + Ron·(1 + Rfb/Rin). The resistors' part comes from the body and head mismatch of every segment of R1fb and R2fb. The switches' part is each set's switch weighted by its share of the set, with the switch's σ of g from a fixed-seed Monte Carlo of single 10 µm fingers (500 draws a device and condition, `tclsh tech/characterise/run.tcl`). Each finger draws its own threshold, so a switch of n fingers has σ/√n. At the cold corner the nfet sits below threshold at vcm and one finger has σ = 8.6 %.
+
+The design splits the σ target (0.25 %) between the two by variance. The switches take `tau_switch_fraction` of it. The split is a trade. A larger switch costs clock current and junction capacitance, which is dumped into vg and compresses the span, while more resistor area costs substrate capacitance, which does the same. `tclsh studies/sigma_split/run.tcl` sizes the design at seven splits:
+
+| Switch fraction | G | R2/R1 | Strings | Segments | Length (um) | nfet/pfet (um) | Sigma, worst (%) | Least span | Largest supply (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.20 | 0.80 | 2.333 | 4 | 360 | 4.15 | 300/80 | 0.193 (cold) | 1.496 | 722 |
+| 0.25 | 0.80 | 2.333 | 4 | 360 | 4.10 | 280/70 | 0.201 (cold) | 1.499 | 701 |
+| 0.30 | 0.80 | 2.333 | 4 | 360 | 4.07 | 260/70 | 0.210 (cold) | 1.498 | 686 |
+| 0.35 | 0.80 | 2.333 | 4 | 360 | 4.05 | 250/70 | 0.216 (cold) | 1.498 | 679 |
+| 0.40 | 0.80 | 2.333 | 4 | 360 | 4.03 | 240/60 | 0.223 (cold) | 1.497 | 665 |
+| 0.5 | atisr: 4 trim bits cannot cover 10 MHz at every corner and crossing, the best trim (81 fixed units, 8 a step, nominal code 6) misses by 1.5 % at cold_high_rc (silicon model) with the smallest C |
+| 0.60 | 0.80 | 2.333 | 5 | 450 | 5.24 | 210/60 | 0.221 (cold) | 1.477 | 643 |
+
+We take 0.3. It leaves 0.04 % of σ in hand at the worst corner and a supply estimate 314 µA under the limit, with the span as wide as at the other splits. At 0.5 the sizing finds no 4-bit trim that covers the spread, and at 0.6 it needs a fifth string.
 
 ## Choices
 
 The sizing repeats these steps until none changes:
 
-1. The segment length sets the cutoff at m = 0.5 and tt to 10.0 MHz (ngspice model, with the op-amp).
-2. The strings in parallel set the body area of R1fb and R2fb for the τ-ratio σ target. At a fixed resistance the area grows as the square of the strings in parallel, whatever the segments a string.
-3. The switch width, in 10 µm fingers, keeps Ron·(1 + G)/R1fb under the share budget at every corner.
-4. R2/R1 is the smallest ratio that brings fc(0.8)/fc(0.2) to the span target at every corner in both models. It is taken as a fraction s/q with q up to 4, preferring fewer segments within 10 % of that ratio.
-5. G is the largest fraction fb/in (in up to 8) that leaves the headroom to both rails at the corner where the two tones give the largest output, with that corner's cutoff and lowest supply.
+1. The strings in parallel are the fewest whose body area, with the segment length that sets the cutoff at m = 0.5 and tt to 10.0 MHz (ngspice model, with the op-amp), meets the resistors' share of the σ target.
+2. The nfet width, in 10 µm fingers, keeps Ron·(1 + G)/R1fb under the share budget and the switches' part of the σ under its share at every corner in both models. The pfet is a quarter of the nfet (at least one finger), because at vcm it conducts 7 % of the nfet's conductance a micrometre at tt and almost nothing at the cold corner.
+3. R2/R1 is the smallest ratio that brings fc(0.8)/fc(0.2) to the span target at every corner in both models. It is taken as a fraction s/q with q up to 4, preferring fewer segments within 10 % of that ratio.
+4. G is the largest fraction fb/in (in up to 8) that leaves the headroom to both rails at the corner where the two tones give the largest output, with that corner's cutoff and lowest supply.
+5. Once the steps above have settled, the trim is chosen, and its unit side moves C's parasitics a little, so the steps run again.
+
+The ratio and the gain each move the segment count, and with it the heads' and the substrate's share, which moves the other. The passes can then repeat. Once a pass repeats, the strings, the switch and the ratio may only rise and the gain only fall from then on, which ends the cycle on the safe side. A span out of reach fails once the other steps have settled, before the trim is chosen.
 
 The sets share the fraction exactly (R1fb : R1in = R2fb : R2in = fb : in in segments), so G does not change with the phase.
 
@@ -35,22 +65,35 @@ From `bin/atisr size designs/sw2r.tcl`:
 
 | Item | Value |
 |---|---|
-| G | 0.8 (4 : 5), the slow corner with the temperature coefficient allows 0.814 |
-| R2/R1 | 2.5 (5/2) |
-| segment | res_xhigh_po, w = 5.73 µm, l = 3.86 µm |
-| R1fb, R1in, R2fb, R2in | 8, 10, 20 and 25 segments in series, 3 strings each (3714, 4643, 9285 and 11607 Ω at tt) |
-| C | 15 MiM units of 10 µm, 3.09 pF at tt |
-| switches | nfet_01v8 and pfet_01v8, 120 µm each (12 fingers of 10 µm), l = 0.15 µm |
-| τ-ratio σ estimate | 0.230 % (target 0.25 %) |
+| G | 0.8 (4 : 5), the slow corner with the temperature coefficient allows 0.813 |
+| R2/R1 | 2.333 (7/3) |
+| segment | res_xhigh_po, w = 5.73 µm, l = 4.07 µm |
+| R1fb, R1in, R2fb, R2in | 12, 15, 28 and 35 segments in series, 4 strings each (4401, 5501, 10268 and 12835 Ω at tt) |
+| C | 33 MiM units of 6.59 µm at the nominal code 6, 3.00 pF at tt |
+| trim | 21 fixed units and groups of 2, 4, 8 and 16 units (1.91 to 4.63 pF at tt), steps up to 9.52 % |
+| joining gates | nfet_01v8 of 10, 30, 60 and 110 µm (bit 0 first), l = 0.15 µm |
+| switches | nfet_01v8 260 µm and pfet_01v8 70 µm, l = 0.15 µm |
+| τ-ratio σ | 0.210 % at worst (cold), of which the resistors 0.160 % |
 
-| Corner | Ron (Ω) | fc at m = 0.2, 0.5, 0.8 (MHz), ngspice | silicon | Span, ngspice / silicon |
-|---|---|---|---|---|
-| tt | 58 | 7.87, 10.00, 12.07 | 7.90, 10.04, 12.11 | 1.534 / 1.534 |
-| slow | 99 | 9.77, 12.45, 15.01 | 10.82, 13.79, 16.60 | 1.536 / 1.534 |
-| cold | 357 | 9.13, 11.38, 13.55 | 8.24, 10.29, 12.28 | 1.485 / 1.489 |
-| fast | 26 | 10.12, 12.94, 15.62 | 11.26, 14.40, 17.35 | 1.543 / 1.541 |
+| Corner | Ron (Ω) | fc at m = 0.2, 0.5, 0.8 (MHz), ngspice | silicon | Span, ngspice / silicon | τ-ratio σ |
+|---|---|---|---|---|---|
+| tt | 28 | 7.74, 10.00, 11.82 | 7.77, 10.04, 11.87 | 1.527 / 1.527 | 0.160 % |
+| slow | 51 | 9.87, 12.65, 14.98 | 10.97, 13.98, 16.54 | 1.517 / 1.509 | 0.162 % |
+| cold | 165 | 9.60, 12.21, 14.38 | 8.59, 10.99, 12.95 | 1.498 / 1.507 | 0.210 % |
+| fast | 14 | 10.03, 12.83, 15.20 | 11.18, 14.22, 16.84 | 1.515 / 1.506 | 0.160 % |
+| cold_high_rc | 165 | 5.97, 7.73, 9.03 | 5.28, 6.85, 7.95 | 1.513 / 1.505 | 0.190 % |
 
-Note that m = 0.2 does not reach 10 MHz at the slow and fast corners in either model. That is design review R9, whose C trim is not sized yet.
+All at the nominal code. The tool prints the whole trim table (every code, fc at m = 0.2, 0.5 and 0.8, every corner, both models). Its ends and the codes a part takes are:
+
+| Corner | Code, ngspice / silicon | fc at m = 0.2 with every bit set (MHz), ngspice / silicon | fc at m = 0.8 with none set (MHz), ngspice / silicon |
+|---|---|---|---|
+| tt | 6 / 6 | 5.08 / 5.10 | 17.78 / 17.84 |
+| slow | 11 / 13 | 6.51 / 7.25 | 22.20 / 24.32 |
+| cold | 10 / 8 | 6.33 / 5.65 | 21.39 / 19.40 |
+| fast | 11 / 14 | 6.62 / 7.40 | 22.48 / 24.68 |
+| cold_high_rc | 2 / 1 | 3.90 / 3.45 | 13.75 / 12.17 |
+
+Over the corners and crossings, fc at m = 0.5 with every bit set is at most 9.498 MHz (fast, silicon) and with none at least 10.537 MHz (cold_high_rc, silicon). The least margin past half a step is 0.58 %, at cold_high_rc with the smallest C, so four bits cover the spread with little to spare. No trim with a one-unit step covers it (the best misses by 0.16 %). The spread of fc at m = 0.5 is 2.08 between those two corners, while four bits with every step under 10 % allow a range of C under 2.5, and the nominal code must also fall on a whole unit. The model's error against the transients at cold_high_rc (the transient 3.07 % above it at m = 0.8) is larger than this margin, but its sense widens the margin: a part there with the smallest C runs faster than the model says. At fast the transient lies 0.75 % above the model, which would take 9.498 MHz to about 9.57, still under 10 MHz. Both reach rows hold in the model with a wide margin.
 
 ## Op-amp
 
@@ -60,18 +103,18 @@ The op-amp is sized from the slopes of the ramp analysis and from the cutoff mod
 - The tail and Cc give the gain-bandwidth, gm1 = 2π·GBW·Cc, with the pair's gm/Id at half the tail from the kit's table. Cc is a budget for the phase margin. The slew rate is the tail over Cc, and a tail whose slew rate falls short of the sine need is flagged.
 - The output-stage peak is the largest current over 1 µs of the two tones, counting the closed set's feedback resistor, the open set's path from vout to vin, the load, and C, Cc and the load capacitor at the output slope times the slope factor. The class-AB stage must deliver 1.5 times it.
 - The pair and the mirror take half the offset variance each, so each area is 2·Avt²/σ² with σ a third of the 3σ target and the mirror's share referred through its gm ratio (taken as 1, since the mirror runs at low overdrive). Avt is that of a pair, √2 times the kit's per-device sw_mm_vth0.
-- The supply estimate adds the bias, tail, class-AB control and output quiescent currents and the clock drivers' C·V·f over the switch gates (twice the gate charge for the phase logic and buffers).
+- The supply estimate adds the bias, tail, class-AB control and output quiescent currents, a budget of 20 µA for the phase generator's logic, and the clock drivers' charge into the two switch gates once a period. That charge is the gates' W·L·cgg·vdd times a factor measured on tapered inverter chains of our own into the kit's switch devices (1.14 to 1.28 over the conditions, `tech/characterise/driver.md`). The real gate takes only 0.54 to 0.60 of the cgg charge at this bias, and the chain's own stages add the rest.
 
 From `bin/atisr size designs/sw2r.tcl`:
 
 | Item | Value |
 |---|---|
-| slew need, sine tones at m = 0.5 | 32.4 V/µs (fast corner, silicon model) |
-| ramp bound at m = 0.5, over m = 0.2 to 0.8 | 34.8 V/µs, 44.8 V/µs |
+| slew need, sine tones at m = 0.5 | 31.3 V/µs (fast corner, silicon model) |
+| ramp bound at m = 0.5, over m = 0.2 to 0.8 | 33.6 V/µs, 42.7 V/µs |
 | tail, Cc | 108.8 µA, 1.0 pF (gm1 0.880 mS), slew rate 108.8 V/µs |
-| output-stage peak | 410 µA (fast corner, silicon model), class-AB stage 615 µA |
+| output-stage peak | 366 µA (fast corner, silicon model), class-AB stage 549 µA |
 | input pair, mirror | 45.0 µm² and 137.2 µm² a device, 3σ offset 3.0 mV by design |
-| supply estimate | 677 µA at tt, 665 µA at slow and cold, 689 µA at fast (limit 1 mA) |
+| supply estimate | 659 µA at tt, 649 µA at slow, 640 µA at cold and cold_high_rc, 686 µA at fast (limit 1 mA) |
 
 Note that a pfet_01v8 mirror of this area must be drawn wide and short (for example L = 2 µm), because the device's threshold is near 1.05 V and a 20/6 µm mirror needs 1.79 V of Vsg at 60 µA (the op-amp device characterisation, `tclsh tech/characterise/opamp/run.tcl`).
 
@@ -79,23 +122,14 @@ Note that a pfet_01v8 mirror of this area must be drawn wide and short (for exam
 
 The sizing stops with a message and writes nothing when the span target is out of reach at the largest ratio considered, when the headroom leaves less than the minimum gain, or when a design file is missing, does not read, lacks a key, has an unknown key or corner, or names a kit with no process numbers. `tests/size.test` holds each of these, one case just past each limit, the worst-corner pick with unequal values in both orders, and hand values for a segment, a MiM unit and the cutoff with and without the op-amp. `tests/opamp.test` holds the slew flag just under and just over the need, the output-peak corner with the corners in either order and with their values changed, and hand values for the tone slopes, a resistive output peak and the pair area.
 
-Two figures are compared with simulations of the kit's devices:
+`tests/trim.test` holds the trim: a step just over 10 % refused and one just under kept, the highest and lowest fc over the corners picked with unequal values in both orders, four bits that cannot cover (three bits, naming the corner), and hand values for the joining gate, the vg capacitance and the switch term of the σ. `tests/size.test` holds designs without trim_bits or trim_zero_hz, with a trim_bits that is not whole and with a garbled trim_step_max.
+
+These figures are compared with simulations of the kit's devices:
 
 - The offset estimate against a 40-sample Monte Carlo of a bare pair with a mirror at the sized areas, with the kit's mismatch (tt_mm), within 25 % (`tests/offset.test`). The tests also hold the process file's Avt to the kit's sw_mm_vth0.
-- The sine slew need and the output-stage peak against a two-tone transient of the integrator with an ideal op-amp at tt and at the slow corner, within 10 % (`tests/slew.test`). The ideal op-amp has no Cc, so the current is compared with the peak for Cc = 0. Both measures leave out 0.5 ns each side of every clock edge, where the ideal op-amp answers the charge dumped by the x nodes with spikes of up to about 7 mA. The last run gave:
-
-| Corner | Slope, transient | Slew need | Current, transient | Peak with Cc = 0 |
-|---|---|---|---|---|
-| tt | 28.99 V/µs | 29.28 V/µs (−1.0 %) | 295.7 µA | 311.8 µA (−5.2 %) |
-| slow | 31.71 V/µs | 31.01 V/µs (+2.2 %) | 342.6 µA | 353.2 µA (−3.0 %) |
-
+- The τ-ratio σ against a 40-sample Monte Carlo of the two resistor sets with their switches at the cold corner, within 25 % (`tests/tau.test`). In the run of 2026-12-24 the 40 samples gave 0.212 % against 0.210 % predicted, and 0.171 % against 0.160 % with the switches shorted.
 - The switch on-resistance against a DC run of the gate at tt and at ss, −40 °C and 1.71 V, within 10 % (`tests/switch.test`). The per-finger conductances come from `tclsh tech/characterise/run.tcl`.
-- The predicted cutoff at m = 0.2, 0.5 and 0.8 against a switched transient of the integrator at tt, with the kit's resistors and capacitors, the sized switches and an ideal op-amp, within 3 % (`tests/fc.test`). The last run gave:
-
-| m | Predicted, ideal op-amp (MHz) | Transient (MHz) | Deviation |
-|---|---|---|---|
-| 0.2 | 8.242 | 8.046 | −2.38 % |
-| 0.5 | 10.643 | 10.719 | +0.71 % |
-| 0.8 | 13.044 | 13.141 | +0.75 % |
-
-The transient span, 1.633, lies 3.2 % above the predicted 1.583, so the model is pessimistic about the span. The 1 MHz transients take about three minutes each, almost all of it in the 189 resistor segments, whose body is a voltage-dependent resistor in the kit's model.
+- The predicted cutoff at m = 0.2, 0.5 and 0.8 against a switched transient of the integrator at tt, with the kit's resistors and capacitors, the sized switches, C as plain MiM units and an ideal op-amp, within 3 % (`tests/fc.test`). In the run of 2026-12-24 the transients lay above the model by 3.16 % at m = 0.2 (8.317 against 8.063 MHz), 2.96 % at 0.5 (10.885 against 10.572) and 2.46 % at 0.8 (12.963 against 12.652). The case at m = 0.2 is a listed miss.
+- The silicon and ngspice columns against switched transients with the trim drawn at its code, at fast with every bit set and m = 0.2 and at cold_high_rc with none set and m = 0.8, within 3 % (`tests/silicon.test`, design review R14). The silicon decks scale every resistor body by the kit's own temperature factor. The transients come from `studies/silicon/run.tcl`, whose record the test reads and holds to the decks of the present sizes. In the study's run of 2026-12-24 the silicon column lay 0.75 % under the transient at fast (7.690 against 7.748 MHz) and 3.07 % under it at cold_high_rc (13.047 against 13.447 MHz, a listed miss), the ngspice column 1.31 % and 2.53 % under. A copy of the process file with the sign of the body's tc1 flipped predicts 6.105 and 17.086 MHz, 27 % and 21 % off, and fails.
+- Both reach rows in the reach study, with ideal switches, the trim as MiM groups and the kit's passives at every corner (`tests/reach.test`, study "Cutoff reach of the trimmed Switched-2R integrator"). With every bit set and m = 0.2 the highest cutoff is 6.532 MHz (slow and fast), and with none set and m = 0.8 the lowest is 15.328 MHz (cold_high_rc), both in the ngspice view.
+- The sine slew need and the output-stage peak against a two-tone transient of the integrator with an ideal op-amp at tt and at the slow corner, within 10 % (`tests/slew.test`). The ideal op-amp has no Cc, so the current is compared with the peak for Cc = 0. Both measures leave out 0.5 ns each side of every clock edge, where the ideal op-amp answers the charge dumped by the x nodes with spikes of up to about 7 mA. In the run of 2026-12-24 the output-stage current lay within 5 % (293.3 against 280.4 µA at tt, 309.2 against 316.0 µA at slow), but the slope of the transient was 15 % above the sizing at tt (32.78 against 28.50 V/µs) and 21 % above it at slow (36.68 against 30.32 V/µs). Both slope cases are listed misses. A guard of 1.5 ns each side gives 31.23 V/µs at tt and one of 2.2 ns gives 30.67, so part of the excess is the edges' tails and part the model.
