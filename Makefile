@@ -5,8 +5,8 @@ export PYTHON_EXE
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS = res_seg mim_unit pair
-GUARDED = pair
+CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/sw2r.toml", "rb"))["library"]["cells"])')
+GUARDED := $(shell awk 'NF && $$1 !~ /^#/ { print $$1 }' layout/guards)
 
 .PHONY: all layout guards test check doc clean
 
@@ -14,14 +14,16 @@ all: layout
 
 # LAYOUT
 layout: $(CELLS:%=build/gds/%.gds)
+	@test -n "$(CELLS)" || { echo "make: no cells read from signoff/sw2r.toml"; exit 1; }
 
-build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/build.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/build.tcl tech/sky130.tcl
 	@mkdir -p build
 	ATISR_CELL=$* $(MAGIC) layout/build.tcl </dev/null >build/$*.layout.log 2>&1 \
 	  || { cat build/$*.layout.log; exit 1; }
 
 # GUARD RINGS
 guards: layout
+	@test -n "$(GUARDED)" || { echo "make: no cells read from layout/guards"; exit 1; }
 	@for cell in $(GUARDED); do \
 	  $(PYTHON_EXE) layout/check_guards build/gds/$$cell.gds layout/guards $$cell || exit 1; \
 	done

@@ -1,5 +1,3 @@
-# Draws the maximum slopes against m (T = 10 ns) and against T (m = 0.5)
-# for the Table I conditions, as one SVG: tclsh doc/figure6.tcl OUT.svg
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require atisr
@@ -12,17 +10,17 @@ set out [lindex $argv 0]
 
 # CURVES
 proc curves {sweep points} {
+    dict with atisr::ramp::table1 {}
     set curves {s1r {} s2r_low {} s2r_high {}}
     foreach point $points {
         if {$sweep eq "m"} {
             set m $point
-            set T 10e-9
         } else {
             set m 0.5
             set T [expr {$point * 1e-9}]
         }
-        set slopes [dict merge [atisr::ramp::one_r $m $T 3e-12 2500] \
-            [atisr::ramp::two_r $m $T 3e-12 4000 7000]]
+        set slopes [dict merge [atisr::ramp::one_r $m $T $C $R0 $k $G] \
+            [atisr::ramp::two_r $m $T $C $R1 $R2 $k $G]]
         foreach key {s1r s2r_low s2r_high} {
             dict lappend curves $key $point [dict get $slopes $key]
         }

@@ -1,6 +1,3 @@
-# Run inside Magic with ATISR_CELL set, and ATISR_PARAMS for values other
-# than the cell's defaults. Writes CELL.mag and CELL.gds under build/, or
-# under ATISR_BUILD where that is set.
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 if {[catch {

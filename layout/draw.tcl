@@ -1,12 +1,19 @@
 namespace eval draw {
 
+    # PROCESS FILE
+    variable tech [apply {{path} {
+        set tech [dict create]
+        source $path
+        return $tech
+    }} [file join [file dirname [file dirname [file normalize [info script]]]] tech sky130.tcl]]
+
     # DESIGN RULES USED BY THE PROCEDURES (um)
     variable rules [dict create]
     dict set rules grid            0.005 ;# manufacturing grid
-    dict set rules xpo_widths      {0.35 0.69 1.41 2.85 5.73} ;# modelled res_xhigh_po widths
+    dict set rules xpo_widths      [dict get $tech res_xhigh_po widths]
     dict set rules xpo_length_min  0.50  ;# kit model minimum
     dict set rules xpo_head        2.16  ;# licon.1c + 2 x li.5
-    dict set rules xpo_extract_add 0.16  ;# marker reach into both heads
+    dict set rules xpo_extract_add [dict get $tech res_xhigh_po extract_add]
     dict set rules xpo_contact_in  0.26  ;# mcon row inside the head
     dict set rules licon_width     0.17  ;# licon.1
     dict set rules tap_licon_end   0.12  ;# licon.7
@@ -34,10 +41,6 @@ namespace eval draw {
     dict set rules mim_contact_in  0.08  ;# capm.4 less via3.4
     dict set rules mim_tab         1.00  ;# bottom plate tab for the port
 
-    # Magic reports a res_xhigh_po length 0.16 longer than the painted body,
-    # because the resistor marker reaches 0.08 into each head. The body is
-    # painted that much shorter than the device length asked for.
-
     proc rule {name} {
         variable rules
         return [dict get $rules $name]
@@ -52,8 +55,7 @@ namespace eval draw {
         return [expr {round($value / $grid) * $grid}]
     }
 
-    # Merges a cell's parameters over its defaults and refuses unknown
-    # keys and values that are not numbers.
+    # CELL PARAMETERS
     proc options {defaults given} {
         if {[catch {dict size $given}]} {
             error "draw: parameters \"$given\" are not a list of names and values"
@@ -105,11 +107,9 @@ namespace eval draw {
     }
 
     # TAP RING
-    # A closed tap ring with its inner edge on the box x0 y0 x1 y1, p+ in
-    # the substrate (ptap) or n+ in an n-well that covers the ring (ntap).
-    # Every side carries licon, li, mcon and metal1 along its length. The
-    # tap overlaps each contact row by licon.7 on all four sides, so the
-    # rule holds along and across every side of the ring.
+    # The inner edge lies on the box x0 y0 x1 y1. The tap overlaps each
+    # contact row by licon.7 on all four sides, so the rule holds along
+    # and across every side of the ring.
     proc tap_ring {x0 y0 x1 y1 {width {}} {kind ptap}} {
         switch -- $kind {
             ptap {set tap psd; set contact psc}
@@ -167,11 +167,9 @@ namespace eval draw {
     }
 
     # MOS ROW
-    # One diffusion with a gate for each entry of sides, each contacted at
-    # its top or bottom end (or none). Every diffusion between and beside
-    # the gates carries a licon, li, mcon and metal1 column. Returns a dict
-    # with the diffusion box, the columns' metal1 boxes (left to right) and
-    # each gate's metal1 pad ({} where it has none).
+    # One diffusion with a gate for each entry of sides (top, bottom or
+    # none for its contact). Columns run left to right, and a gate with no
+    # contact has the pad {}.
     proc mos_row {device x0 y0 width length sides} {
         switch -- $device {
             nfet_01v8     {set diff ndiff; set gate nfet;    set contact ndc}
@@ -283,7 +281,6 @@ namespace eval draw {
     }
 
     # VIA1 AT A POINT
-    # A via1 centred on x y with metal1 and metal2 over it by the rule.
     proc via1 {x y} {
         set half [expr {[rule via1_width] / 2.0}]
         set over [expr {$half + [rule met_via1_end]}]
@@ -293,8 +290,7 @@ namespace eval draw {
     }
 
     # RES_XHIGH_PO SEGMENT
-    # The body runs along y from the lower left corner x0 y0. Returns the
-    # metal1 areas of the two terminals, lower one first.
+    # The body runs along y from x0 y0, and the lower terminal comes first.
     proc xpo_segment {x0 y0 width length} {
         set widths [rule xpo_widths]
         if {[lsearch -real $widths $width] < 0} {
@@ -324,9 +320,8 @@ namespace eval draw {
     }
 
     # MIM UNIT
-    # cap_mim_m3_1 with its plate from x0 y0. The bottom plate (metal3)
-    # reaches past the plate on the left by tab to take a port. Returns
-    # the top plate's metal4 area and the bottom plate's tab.
+    # The bottom plate (metal3) reaches past the plate on the left by tab
+    # to take a port.
     proc mim_unit {x0 y0 width length} {
         set tab [rule mim_tab]
         set min [rule mim_width_min]

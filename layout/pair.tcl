@@ -1,8 +1,3 @@
-# The fingers run D A A B B B B A A D for each four fingers a device (ABBA
-# in pairs that share a drain), so both devices share one centroid. A is
-# the inp device with its drain on dp, B the inn device on dn, and every
-# other column is the tail. The end dummies are off (gate on vss) with
-# both sides on the tail.
 proc draw_pair {given} {
     set params [draw::options {width 10.0 length 1.0 fingers 4} $given]
     dict with params {}
@@ -16,6 +11,10 @@ proc draw_pair {given} {
         error "draw: pair length $length um is over 1.0 um"
     }
 
+    # GATE ORDER
+    # D A A B B B B A A D, so both devices share one centroid. A is inp
+    # (drain on dp), B is inn (drain on dn). The end dummies sit off with
+    # their gates on vss.
     set order {}
     for {set group 0} {$group < $fingers / 4} {incr group} {
         lappend order A A B B B B A A

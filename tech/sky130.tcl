@@ -1,12 +1,12 @@
-# Process numbers that the sizing uses. File names are those of the kit's
-# combined ngspice library, $PDK_ROOT/sky130A/libs.tech/combined.
 dict set tech kit sky130
 
 # RES_XHIGH_PO
-# continuous/models_resistors.spice, subcircuit sky130_fd_pr__res_xhigh_po,
-# and continuous/parameters_res_{nom,low,high}.spice
+# combined/continuous/models_resistors.spice, subcircuit
+# sky130_fd_pr__res_xhigh_po, and parameters_res_{nom,low,high}.spice
 dict set tech res_xhigh_po {
     widths      {0.35 0.69 1.41 2.85 5.73}
+    segment_width 5.73
+    extract_add 0.16
     sheet       {nom 2000.0 low 1700.0 high 2300.0}
     length_cut  0.0592
     width_cut   0.056
@@ -24,16 +24,18 @@ dict set tech res_xhigh_po {
     substrate_length_add 2.08
     substrate_factor {nom 1.0 low 0.81 high 1.19}
 }
-# sheet is sw_sky130_fd_pr__res_xhigh_po_rs (ohm/sq). The body is
-# sheet (l - length_cut) / (w - width_cut), each head
-# head_ohm_um / (w - width_cut + head_width) times sw_poly_head_res
-# (head_factor). body_tc1 is {a b} for tc1 = a + b sheet. The mismatch
-# terms are sw_mm_sky130_fd_pr__res_xhigh_po and
+# Segments are drawn at the widest modelled width, where the head
+# mismatch is least. Magic extracts a res_xhigh_po longer than its
+# painted body by extract_add, because the resistor marker reaches half
+# that into each head, so layout/draw.tcl paints the body that much
+# shorter than the device length.
+# sheet is sw_sky130_fd_pr__res_xhigh_po_rs (ohm/sq), head_factor is
+# sw_poly_head_res, and body_tc1 is {a b} for tc1 = a + b sheet. The
+# mismatch terms are sw_mm_sky130_fd_pr__res_xhigh_po and
 # sw_mm_sky130_fd_pr__res_generic_po_head (models_global.spice), over
 # sqrt(w l) and sqrt(w). The substrate capacitance is
-# sky130_fd_pr__model__parasitic__cap_p2ps (models_capacitors.spice), over
-# (w - width_cut) (l + substrate_length_add), half at each end, times
-# sw_fox_poly_cap (parameters_cap_*.spice).
+# sky130_fd_pr__model__parasitic__cap_p2ps (models_capacitors.spice) times
+# sw_fox_poly_cap, half at each end of a segment.
 
 # CAP_MIM_M3_1
 # continuous/models_capacitors.spice, subcircuit sky130_fd_pr__cap_mim_m3_1,

@@ -1,7 +1,4 @@
-package require tcltest 2.5
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] preamble.tcl]
 source [file join $root tech characterise driver.tcl]
 source [file join $root tech sky130.tcl]
 set cgg [dict get $tech opamp cgg_f_per_um2]
@@ -164,7 +161,7 @@ proc tt_run {cases bias} {
     set channel [open $deck w]
     puts -nonewline $channel [driver::deck $template $env(PDK_ROOT) $bias $cases $cgg]
     close $channel
-    set figures [atisr::deck::printed [dict get [atisr::deck::run [list $deck] 1] $deck]]
+    set figures [atisr::ngspice::printed [dict get [atisr::ngspice::run [list $deck] 1] $deck]]
     set results {}
     dict for {name case} $cases {
         dict set results $name [driver::result $figures $name $case $cgg [dict get $bias vdd]]
@@ -219,7 +216,7 @@ print charge
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
-    set figures [atisr::deck::printed [dict get [atisr::deck::run [list $deck] 1] $deck]]
+    set figures [atisr::ngspice::printed [dict get [atisr::ngspice::run [list $deck] 1] $deck]]
     set charge [driver::figure $figures charge]
     expr {$charge / ([driver::gate_farads $cgg $device 10] * $vdd)}
 }

@@ -1,7 +1,4 @@
-package require tcltest 2.5
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] preamble.tcl]
 if {![info exists env(PYTHON_EXE)]} {
     error "guards.test: PYTHON_EXE is not set, it must name the Python that has the klayout module"
 }
@@ -82,6 +79,71 @@ test guards-ntap-as-ptap {an ntap ring fails as ptap vdd} -body {
 test guards-no-devices {a ring with no devices inside fails} -body {
     check_guards no_devices.gds {{no_devices ptap vss}}
 } -match glob -result {1 {FAIL no_devices: no devices (no poly over diff)}}
+
+# EDITED RINGS
+# A copy of closed.gds renamed to NAME, with each edit "- LAYER X0 Y0 X1 Y1"
+# cutting a box out of a GDS layer (66/44) and "+ LAYER X0 Y0 X1 Y1"
+# adding one (um).
+set editor [makeFile {
+import sys
+import klayout.db as db
+source, target, name = sys.argv[1:4]
+layout = db.Layout()
+layout.read(source)
+cell = layout.top_cell()
+cell.name = name
+for edit in sys.argv[4:]:
+    sign, layer, *box = edit.split()
+    shapes = cell.shapes(layout.layer(*map(int, layer.split("/"))))
+    box = db.Region(db.DBox(*map(float, box)).to_itype(layout.dbu))
+    if sign == "+":
+        shapes.insert(box)
+    else:
+        kept = db.Region(shapes) - box
+        shapes.clear()
+        shapes.insert(kept)
+layout.write(target)
+} edit_ring.py $layouts]
+
+proc edited_ring {name edits} {
+    global python editor layouts
+    exec $python $editor [file join $layouts closed.gds] [file join $layouts $name.gds] $name {*}$edits
+    return $name.gds
+}
+
+# The bottom side of closed.gds carries 0.17 um cuts on a 0.34 um pitch
+# with their edges 0.12 um inside the ring's edges. The edit clears the
+# cuts between x = 0.5 and 5.5 and puts back one each side of x = 3.0 at
+# HALF from it, so the ring's edges at x = 3.0 lie sqrt(HALF^2 + 0.12^2)
+# from the nearest cut: 1.007 um for HALF 1.00 and 0.987 um for 0.98.
+proc spread_cuts {layer half} {
+    set left [format %.3f [expr {3.0 - $half}]]
+    set right [format %.3f [expr {3.0 + $half}]]
+    list "- $layer 0.5 -0.41 5.5 0" \
+        "+ $layer [expr {$left - 0.17}] -0.29 $left -0.12" \
+        "+ $layer $right -0.29 [expr {$right + 0.17}] -0.12"
+}
+
+test guards-licon-far {a ring whose edge lies 1.01 um from its nearest licon fails} -body {
+    check_guards [edited_ring licon_far [spread_cuts 66/44 1.00]] {{licon_far ptap vss}}
+} -result {1 {FAIL licon_far: a point of the ptap ring is 1.01 um from the nearest licon, over 1.0 um}}
+
+test guards-licon-near {a ring whose edge lies 0.99 um from its nearest licon passes} -body {
+    check_guards [edited_ring licon_near [spread_cuts 66/44 0.98]] {{licon_near ptap vss}}
+} -match glob -result {0 {PASS licon_near: ptap ring closed around 2 gates, licon within 0.99 um, mcon within 0.* um, metal1 labelled vss}}
+
+test guards-mcon-far {a ring whose edge lies 1.01 um from its nearest mcon fails} -body {
+    check_guards [edited_ring mcon_far [spread_cuts 67/44 1.00]] {{mcon_far ptap vss}}
+} -result {1 {FAIL mcon_far: a point of the ptap ring is 1.01 um from the nearest mcon, over 1.0 um}}
+
+# The right side's metal1 is cut back 0.14 um from the bottom and top
+# sides, clear of its end mcons, so it stands apart from the labelled
+# metal1 of the other three sides.
+test guards-metal1-split {a ring whose mcons land on two separate metal1 shapes fails} -body {
+    check_guards [edited_ring metal1_split {
+        "- 68/20 5.9 0 6.5 0.14" "- 68/20 5.9 3.86 6.5 4"
+    }] {{metal1_split ptap vss}}
+} -result {1 {FAIL metal1_split: the ring's mcons land on 2 separate metal1 shapes}}
 
 # TWO CELLS
 test guards-two-cells {a good and a bad cell in one GDS fail and name the bad one} -body {

@@ -1,7 +1,4 @@
-package require tcltest 2.5
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] preamble.tcl]
 
 # Runs a deck of tests/cases with PDK_ROOT written in and returns the
 # figures that it prints as "name = number".

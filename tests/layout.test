@@ -1,7 +1,4 @@
-package require tcltest 2.5
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] preamble.tcl]
 source [file join $root tests magic.tcl]
 
 # Runs a few drawing commands in Magic on a scratch cell and returns the
@@ -142,9 +139,9 @@ test res_seg-width-near {a width 0.01 um off a kit width stops the build} -body 
     build_cell res_seg {width 5.74}
 } -match glob -result {1 {*width 5.74 um is not one the kit models*} 0}
 
-test res_seg-length-short {a length under the kit minimum stops the build} -body {
-    build_cell res_seg {length 0.45}
-} -match glob -result {1 {*length 0.45 um is under 0.50 um*} 0}
+test res_seg-length-short {a length 0.01 um under the kit minimum stops the build, and the minimum builds} -body {
+    list [build_cell res_seg {length 0.49}] [lindex [build_cell res_seg {length 0.50}] 0]
+} -match glob -result {{1 {*length 0.49 um is under 0.50 um*} 0} 0}
 
 test res_seg-length-garbled {a length that is not a number stops the build} -body {
     build_cell res_seg {length ten}

@@ -1,9 +1,4 @@
-package require tcltest 2.5
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require atisr
+source [file join [file dirname [file normalize [info script]]] preamble.tcl]
 
 set models [file join $env(PDK_ROOT) sky130A libs.tech combined continuous]
 set samples 40

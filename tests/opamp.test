@@ -1,9 +1,4 @@
-package require tcltest 2.5
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require atisr
+source [file join [file dirname [file normalize [info script]]] preamble.tcl]
 
 set design [atisr::size::load_design [file join $root designs sw2r.tcl]]
 set tech [atisr::size::load_tech $root sky130]
@@ -54,9 +49,10 @@ test opamp-tail {the tail gives the bandwidth through gm1 = 2 pi GBW Cc and is n
 # OUTPUT CURRENT
 test opamp-peak-worst {the output peak is the largest of every corner and model} -body {
     set peaks [dict get $opamp peaks]
+    set margin [expr {[dict get $opamp class_ab_peak_amps] / [dict get $opamp output_peak_amps]}]
     list [expr {[dict get $opamp output_peak_amps] == [tcl::mathfunc::max {*}[dict values $peaks]]}] \
-        [expr {[dict get $opamp class_ab_peak_amps] / [dict get $opamp output_peak_amps]}]
-} -result {1 1.5}
+        [expr {abs($margin / 1.5 - 1) < 1e-12}]
+} -result {1 1}
 
 test opamp-peak-order {the output peak corner follows the corners' values, whatever their order} -body {
     set reversed [dict create]

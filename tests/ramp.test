@@ -1,12 +1,7 @@
-package require tcltest 2.5
-namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] preamble.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require atisr
-
-set T 10e-9
-set C 3e-12
+set T [dict get $atisr::ramp::table1 T]
+set C [dict get $atisr::ramp::table1 C]
 
 # TABLE I FIXTURE
 set table [dict create]
@@ -22,11 +17,9 @@ if {[dict size [dict get $table math]] != 3} {
 }
 
 proc engine {m {digits {}}} {
-    global T C
-    set one [atisr::ramp::one_r $m $T $C 2500 1.0 1.0 $digits]
-    set two [atisr::ramp::two_r $m $T $C 4000 7000 1.0 1.0 $digits]
-    return [dict create S-1R [dict get $one s1r] S-2R_low [dict get $two s2r_low] \
-        S-2R_high [dict get $two s2r_high]]
+    set slopes [atisr::ramp::table1 $m $digits]
+    return [dict create S-1R [dict get $slopes s1r] S-2R_low [dict get $slopes s2r_low] \
+        S-2R_high [dict get $slopes s2r_high]]
 }
 
 proc atisr {args} {
@@ -37,9 +30,12 @@ proc atisr {args} {
 }
 
 # TABLE I MATH COLUMN
-# Exact, each entry on its own, then with the decay factors at four decimals.
+test ramp-table1-conditions {the engine holds the conditions of Table I} -body {
+    list $atisr::ramp::table1 $atisr::ramp::table1_duty
+} -result {{T 10e-9 C 3e-12 R0 2500 R1 4000 R2 7000 k 1.0 G 1.0} {0.25 0.5 0.75}}
+
 foreach slope {S-1R S-2R_low S-2R_high} {
-    foreach index {1 2 3} m {0.25 0.5 0.75} {
+    foreach index {1 2 3} m $atisr::ramp::table1_duty {
         test ramp-table1-$slope-$index "$slope at m = $m lies within 0.0005 of Table I" -body {
             set value [dict get [engine $m] $slope]
             set expected [dict get $table math $slope $index]
@@ -50,7 +46,7 @@ foreach slope {S-1R S-2R_low S-2R_high} {
 
 test ramp-table1-four-decimals {with decay factors at four decimals all nine entries lie within 0.0005} -body {
     set off {}
-    foreach index {1 2 3} m {0.25 0.5 0.75} {
+    foreach index {1 2 3} m $atisr::ramp::table1_duty {
         dict for {slope value} [engine $m 4] {
             set expected [dict get $table math $slope $index]
             if {abs($value - $expected) > 0.0005} {
@@ -120,6 +116,58 @@ test ramp-short-period {S-1R at T = 1 fs matches k / m} -body {
     expr {abs($slope / 4.0 - 1) < 1e-6}
 } -result 1
 
+# For x = m T / (R0 C) near 0, a / k tends to (1 - m) T (1/2 + x/12), and the
+# Switched-2R slopes tend to R2 / R1 and 1.
+test ramp-small-m {at m = 1e-8 and 1e-12 a lies within 1e-12 of its series limit} -body {
+    set off {}
+    foreach m {1e-8 1e-12} {
+        set a [dict get [atisr::ramp::one_r $m $T $C 2500] a]
+        set x [expr {$m * $T / (2500 * $C)}]
+        set limit [expr {(1 - $m) * $T * (0.5 + $x / 12)}]
+        if {abs($a / $limit - 1) > 1e-12} {
+            lappend off $m $a
+        }
+    }
+    set off
+} -result {}
+
+test ramp-small-m-2r {at m = 1e-8 the Switched-2R slopes lie within 1e-7 of R2 / R1 and 1} -body {
+    set two [atisr::ramp::two_r 1e-8 $T $C 4000 7000]
+    list [expr {abs([dict get $two s2r_low] / 1.75 - 1) < 1e-7}] \
+        [expr {abs([dict get $two s2r_high] - 1) < 1e-7}]
+} -result {1 1}
+
+# Reference values from the series summed in exact fractions to 80 terms
+test ramp-series-limit {each side of x = 0.1 the excess lies within 1e-14 of its exact value} -body {
+    set off {}
+    foreach x {0.0999999999999 0.1000000000001} exact {0.5083319447750413 0.5083319447750579} {
+        set value [atisr::ramp::excess $x]
+        if {abs($value / $exact - 1) > 1e-14} {
+            lappend off $x $value
+        }
+    }
+    list $atisr::ramp::series_limit $off
+} -result {0.1 {}}
+
+test ramp-short-period-2r {at T = 1e-30 s the slopes are k / m, R / R1 and R / R2} -body {
+    set one [atisr::ramp::one_r 0.5 1e-30 $C 2500]
+    set two [atisr::ramp::two_r 0.5 1e-30 $C 4000 7000]
+    set R [expr {1.0 / (0.5 / 4000 + 0.5 / 7000)}]
+    list [format %.12f [dict get $one s1r]] \
+        [expr {abs([dict get $two s2r_low] / ($R / 4000) - 1) < 1e-12}] \
+        [expr {abs([dict get $two s2r_high] / ($R / 7000) - 1) < 1e-12}]
+} -result {2.000000000000 1 1}
+
+test ramp-overflow {slopes that overflow stop with the inputs} -body {
+    list [catch {atisr::ramp::one_r 0.5 1e299 1e-299 2500} message] $message
+} -result {1 {atisr: the Switched-1R slopes are out of range at m = 0.5, T = 1e299, C = 1e-299, R0 = 2500, k = 1.0, G = 1.0}}
+
+test ramp-not-finite {an input of inf or nan stops with its name} -body {
+    list [catch {atisr::ramp::one_r 0.5 Inf $C 2500} first] $first \
+        [catch {atisr::ramp::two_r 0.5 $T $C 4000 NaN} second] $second \
+        [catch {atisr::ramp::one_r 0.5 $T $C 2500 -Inf} third] $third
+} -result {1 {atisr: T = Inf is out of range} 1 {atisr: R2 = NaN is out of range} 1 {atisr: k = -Inf is out of range}}
+
 test ramp-equal-resistors {with R1 = R2 both S-2R slopes are the continuous slope k} -body {
     set two [atisr::ramp::two_r 0.3 $T $C 5000 5000 2.0]
     list [format %.9f [dict get $two s2r_low]] [format %.9f [dict get $two s2r_high]] \
@@ -141,7 +189,7 @@ set given {-T 10n -C 3p -R0 2.5k -R1 4k -R2 7k}
 test ramp-command {atisr slopes prints the offsets and the slopes} -body {
     lassign [atisr slopes -m 0.5 {*}$given] status output
     list $status [lsearch -all -inline -regexp [split $output \n] {^(a|S-2R low-R)}]
-} -result {0 {{a (ns)                   2.7757} {S-2R low-R / k           1.3308}}}
+} -result {0 {{a / k (ns)               2.7757} {S-2R low-R / k           1.3308}}}
 
 test ramp-sweep-m {the m sweep runs from 0.05 to 0.95 at the given T} -body {
     lassign [atisr slopes --sweep m {*}$given] status output
@@ -190,6 +238,10 @@ test ramp-bad-command {an unknown command stops with the usage} -body {
 
 test ramp-bad-table1 {atisr table1 takes no arguments} -body {
     atisr table1 -m 0.5
+} -result {1 {atisr: table1 takes no arguments}}
+
+test ramp-bad-table1-one {atisr table1 stops on a single unexpected argument} -body {
+    atisr table1 extra
 } -result {1 {atisr: table1 takes no arguments}}
 
 cleanupTests

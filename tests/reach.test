@@ -1,9 +1,4 @@
-package require tcltest 2.5
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require atisr
+source [file join [file dirname [file normalize [info script]]] preamble.tcl]
 
 set design_path [file join $root designs sw2r.tcl]
 set design [atisr::size::load_design $design_path]

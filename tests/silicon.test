@@ -1,9 +1,4 @@
-package require tcltest 2.5
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require atisr
+source [file join [file dirname [file normalize [info script]]] preamble.tcl]
 source [file join $root tests cases sw2r_fc.tcl]
 source [file join $root tests cases sw2r_twotone.tcl]
 source [file join $root tests cases sw2r_silicon.tcl]
@@ -101,7 +96,7 @@ proc transient_fit {record name model} {
 proc compare {measured predicted} {
     global tolerance
     foreach value [list $measured $predicted] {
-        if {![atisr::deck::finite $value] || $value <= 0} {
+        if {![atisr::ramp::finite $value] || $value <= 0} {
             error "silicon: no cutoff to compare in \"$value\""
         }
     }

@@ -1,9 +1,4 @@
-package require tcltest 2.5
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require atisr
+source [file join [file dirname [file normalize [info script]]] preamble.tcl]
 
 set design_path [file join $root designs sw2r.tcl]
 set tech [atisr::size::load_tech $root sky130]
@@ -92,6 +87,96 @@ test size-sigma-prints {the table prints the tau-ratio sigma with the switch ter
 test size-headroom-corner {the slow corner with the resistor temperature coefficient sets the gain} -body {
     lindex [dict get $sizes gain_limit] 1
 } -result {slow silicon}
+
+# CUTOFF TERMS
+# Reads only the printed report. Returns a dict with the resistors at tt,
+# C at tt, G, the clock, m, the cutoff table's column at m keyed by
+# "corner model" with the Ron column, and the rows of the terms table.
+proc printed_terms {output} {
+    set lines [split $output \n]
+    set printed [dict create]
+    foreach line $lines {
+        if {[regexp {^(R[12](?:fb|in)) +\d+ +\d+ +([0-9.]+) } $line - key ohms]} {
+            dict set printed ohms $key $ohms
+        }
+        if {[regexp {^C +\d+ MiM units .*, ([0-9.]+) pF at tt$} $line - farads]} {
+            dict set printed C [expr {$farads * 1e-12}]
+        }
+        if {[regexp {^G +([0-9.]+) } $line - gain]} {
+            dict set printed G $gain
+        }
+        if {[regexp {^Cutoff terms at m = ([0-9.]+) and a ([0-9.]+) MHz clock} $line - m clock]} {
+            dict set printed m $m
+            dict set printed clock [expr {$clock * 1e6}]
+        }
+    }
+    set header [lsearch -inline -regexp $lines {^corner +model +Ron +share }]
+    set column [lsearch -exact $header "m=[dict get $printed m]"]
+    set start [lsearch -exact $lines $header]
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[llength $line] != [llength $header]} break
+        dict set printed table "[lindex $line 0] [lindex $line 1]" \
+            [dict create fc [expr {[lindex $line $column] * 1e6}] ron [lindex $line 2]]
+    }
+    set start [lsearch -regexp $lines {^corner +model +Reff \(ohm\)}]
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[llength $line] != 14} break
+        lassign $line name model reff farads rc gap cx1 cx2 dump \
+            gap_share switch_share node_share opamp_share fc
+        dict set printed terms "$name $model" [dict create reff $reff C [expr {$farads * 1e-12}] \
+            rc [expr {$rc * 1e6}] gap [expr {$gap * 1e-12}] dump [expr {$dump * 1e-15}] \
+            shares [list $gap_share $switch_share $node_share $opamp_share] fc [expr {$fc * 1e6}]]
+    }
+    return $printed
+}
+
+test size-terms-recompute {the printed cutoff at m = 0.5 follows from the printed resistors, C and the shares of its corrections within 0.1 %} -body {
+    set printed [printed_terms $output]
+    set pi [expr {acos(-1)}]
+    set misses {}
+    if {[dict size [dict get $printed terms]] != 10 || [dict size [dict get $printed table]] != 10} {
+        lappend misses "rows [dict size [dict get $printed terms]] [dict size [dict get $printed table]]"
+    }
+    set m [dict get $printed m]
+    set G [dict get $printed G]
+    set f [dict get $printed clock]
+    dict with printed ohms {}
+    dict for {key row} [dict get $printed terms] {
+        set fc [expr {[dict get $row rc] * (1 + [tcl::mathop::+ {*}[dict get $row shares]] / 100)}]
+        set table [dict get $printed table $key fc]
+        if {abs($fc / $table - 1) > 0.001 || abs([dict get $row fc] / $table - 1) > 1e-6} {
+            lappend misses "$key fc $fc against $table"
+        }
+        set rc [expr {1 / (2 * $pi * [dict get $row reff] * [dict get $row C])}]
+        if {abs($rc / [dict get $row rc] - 1) > 0.001} {
+            lappend misses "$key RC $rc"
+        }
+        set node [expr {100 * $f * [dict get $row dump] / (1 + $G) * [dict get $row reff]}]
+        if {abs($node - [lindex [dict get $row shares] 2]) > 0.02} {
+            lappend misses "$key x node share $node"
+        }
+    }
+    # TT FROM THE RESISTOR TABLE, THE C LINE AND RON
+    set row [dict get $printed terms {tt ngspice}]
+    set reff [expr {1 / ($m / $R1fb + (1 - $m) / $R2fb)}]
+    set rc [expr {1 / (2 * $pi * $reff * [dict get $printed C])}]
+    set fc [expr {$rc * (1 + [tcl::mathop::+ {*}[dict get $row shares]] / 100)}]
+    if {abs($fc / [dict get $printed table {tt ngspice} fc] - 1) > 0.001} {
+        lappend misses "tt fc from the resistor table $fc"
+    }
+    set gap [expr {-100 * $f * [dict get $row gap] * (1 / $R1fb + 1 / $R2fb) * $reff}]
+    set on [dict get $printed table {tt ngspice} ron]
+    set duty1 [expr {$m - $f * [dict get $row gap]}]
+    set duty2 [expr {1 - $m - $f * [dict get $row gap]}]
+    set switch [expr {100 * $reff * ($duty1 / ($R1fb + $on * (1 + $R1fb / $R1in)) - $duty1 / $R1fb
+                                     + $duty2 / ($R2fb + $on * (1 + $R2fb / $R2in)) - $duty2 / $R2fb)}]
+    foreach {name value index tolerance} [list gap $gap 0 0.02 switch $switch 1 0.03] {
+        if {abs($value - [lindex [dict get $row shares] $index]) > $tolerance} {
+            lappend misses "tt $name share $value"
+        }
+    }
+    set misses
+} -result {}
 
 # HAND VALUES
 test size-segment-hand {a segment gives rs (l - 0.0592)/(w - 0.056) plus two heads at tt} -body {
@@ -199,6 +284,14 @@ test size-span-limit {the span check fails just past the reachable span and pass
         [catch {atisr::size::span_reach $spans 1.4199 4}]
 } -result {1 {atisr: the span target 1.4201 is out of reach, R2/R1 = 4 gives 1.4200 at cold} 0}
 
+# A span exactly at its target reaches it. The least span is picked with
+# the corners in either order.
+test size-span-equal {the span check passes a span equal to its target and fails one just under in either order} -body {
+    list [catch {atisr::size::span_reach {tt 1.50 cold 1.45} 1.45 4}] \
+        [catch {atisr::size::span_reach {tt 1.50 cold 1.4499} 1.45 4} one] $one \
+        [catch {atisr::size::span_reach {tt 1.4499 cold 1.50} 1.45 4} two] $two
+} -result {0 1 {atisr: the span target 1.45 is out of reach, R2/R1 = 4 gives 1.4499 at cold} 1 {atisr: the span target 1.45 is out of reach, R2/R1 = 4 gives 1.4499 at tt}}
+
 test size-gain-limit {the headroom check fails just under the minimum gain and passes just above} -body {
     list [catch {atisr::size::gain_floor {slow 0.4999 tt 0.9} 0.5} message] $message \
         [atisr::size::gain_floor {slow 0.5001 tt 0.9} 0.5]
@@ -214,6 +307,24 @@ test size-headroom-short {a headroom that leaves no gain stops the sizing and wr
     list $status [string match "atisr: the output headroom allows G = *under the minimum 0.5" $output] $written
 } -result {1 1 0}
 
+# PASSES
+# The proof block settles in its eighth pass.
+test size-no-settle {a sizing allowed one pass fewer than it needs fails with its message, and one that is allowed them all settles} -body {
+    set design [atisr::size::load_design $design_path]
+    list [catch {atisr::size::run $design $tech 7} message] $message \
+        [dict get [atisr::size::run $design $tech 8] choice gain]
+} -result {1 {atisr: the sizing did not settle in 7 passes} {4 5}}
+
+test size-passes-bad {a pass count that is not a whole number from 1 stops the sizing} -body {
+    set design [atisr::size::load_design $design_path]
+    set messages {}
+    foreach passes {0 ten 2.5} {
+        catch {atisr::size::run $design $tech $passes} message
+        lappend messages $message
+    }
+    set messages
+} -result {{atisr: the sizing takes a whole number of passes from 1, not "0"} {atisr: the sizing takes a whole number of passes from 1, not "ten"} {atisr: the sizing takes a whole number of passes from 1, not "2.5"}}
+
 # BAD INPUTS
 foreach {name changes message} {
     kit         {{^dict set design kit .*$} {dict set design kit nokit}} {atisr: no process numbers for kit nokit (no tech/nokit.tcl)}
@@ -225,6 +336,10 @@ foreach {name changes message} {
     corner      {{^(    tt 150e-12 )} {\1hot 1e-10 }} {atisr: gap given for an unknown corner hot}
     process     {{^(    cold +\{process )ss} {\1xx}} {atisr: corner cold has an unknown process xx}
     crossing    {{^(    tt_low_high +\{process tt vdd 1.80 temp 27 +res )low} {\1medium}} {atisr: corner tt_low_high has an unknown res corner medium}
+    corner-res  {{^(    slow +\{process ss vdd 1.71 temp 85 +res )low} {\1medium}} {atisr: corner slow has an unknown res corner medium}
+    corner-cap  {{^(    cold_high_rc +\{process ss vdd 1.71 temp -40 +res high +cap )high} {\1medium}} {atisr: corner cold_high_rc has an unknown cap corner medium}
+    duty-low    {{^dict set design duty_range .*$} {dict set design duty_range {1.5 0.8}}} {atisr: duty range low end = 1.5 must lie between 0 and 1}
+    duty-zero   {{^dict set design duty_range .*$} {dict set design duty_range {0 0.8}}} {atisr: duty range low end = 0 must lie between 0 and 1}
     twin        {{^    ff_hot_high } {    cold }} {atisr: crossing cold has the name of a corner}
     no-gap      {{^(    tt_low_high 150e-12 )} {}} {atisr: the design gives no gap for corner tt_low_high}
     conditions  {{^(    fast +\{process ff vdd )1\.89} {\11.80}} {atisr: the process numbers have no device figures for ff at 1.8 V and 85 C}
@@ -239,6 +354,42 @@ foreach {name changes message} {
         list $status [string match $message $output] $written
     } -result {1 1 0}
 }
+
+# A copy of tech/sky130.tcl with one line replaced, read from its own
+# root. Returns the process numbers, or the error of load_tech.
+proc tech_variant {name pattern replacement} {
+    global root
+    set channel [open [file join $root tech sky130.tcl]]
+    set text [read $channel]
+    close $channel
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "no line matches $pattern in tech/sky130.tcl"
+    }
+    set top [makeDirectory tech_$name]
+    makeFile $text sky130.tcl [makeDirectory tech $top]
+    catch {atisr::size::load_tech $top sky130} result
+    return $result
+}
+
+test size-tech-segment {a process file without a segment width or extract_add, or with a width the kit does not model, is refused} -body {
+    list [tech_variant no_width {^\s*segment_width .*$} {}] \
+        [tech_variant no_extract {^\s*extract_add .*$} {}] \
+        [tech_variant odd_width {^(\s*segment_width) .*$} {\1 5.74}] \
+        [tech_variant garbled_extract {^(\s*extract_add) .*$} {\1 0.16um}] \
+        [tech_variant negative_extract {^(\s*extract_add) .*$} {\1 -0.16}]
+} -result {{atisr: tech/sky130.tcl has no res_xhigh_po segment_width} {atisr: tech/sky130.tcl has no res_xhigh_po extract_add} {atisr: tech/sky130.tcl gives a segment width of 5.74 um, which is not one of its res_xhigh_po widths} {atisr: res_xhigh_po extract_add "0.16um" is not a number} {atisr: res_xhigh_po extract_add = -0.16 must be above 0}}
+
+test size-segment-tech {the strings take the segment width from the process file, and the body is the length less extract_add} -body {
+    set narrow [tech_variant narrow {^(\s*segment_width) .*$} {\1 2.85}]
+    set design [atisr::size::load_design $design_path]
+    set choice [dict get $sizes choice]
+    set circuit [atisr::size::circuit $design $narrow $choice ngspice]
+    set segment [atisr::size::segment_ohms $tech {res nom temp 27} 2.85 [dict get $choice length] ngspice]
+    set hand [expr {$segment * [dict get $circuit counts R1fb] / [dict get $choice parallel]}]
+    list [expr {abs([dict get $circuit resistors tt R1fb] / $hand - 1) < 1e-12}] \
+        [dict get $sizes segment width] \
+        [format %.3f [expr {[dict get $sizes segment length] - [dict get $sizes segment body_length]}]]
+} -result {1 5.73 0.160}
 
 test size-no-file {a missing design file stops the sizing and writes nothing} -body {
     lassign [size [file join $folder nofile.tcl]] status output written

@@ -1,9 +1,4 @@
-package require tcltest 2.5
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require atisr
+source [file join [file dirname [file normalize [info script]]] preamble.tcl]
 source [file join $root tests cases sw2r_fc.tcl]
 source [file join $root tests cases sw2r_twotone.tcl]
 
@@ -44,7 +39,7 @@ foreach name $corners {
     close $channel
     dict set decks $name $path
 }
-set run_failed [catch {atisr::deck::run [dict values $decks] 3} logs]
+set run_failed [catch {atisr::ngspice::run [dict values $decks] 3} logs]
 
 proc measured {logs name figure} {
     global decks run_failed
@@ -140,18 +135,44 @@ test slew-slope-zero {a slope of 0, as ngspice gives for a measure over no point
 } -returnCodes error -result {sw2r_twotone: the deck printed a slope of 0.000000e+00}
 
 # DECKS
-test slew-deck-input {the input is the two tones of 0.4 V in series about vcm} -body {
+test slew-deck-input {the input is the two tones of 0.4 V in series about vcm, both rising through zero at 300 ns} -body {
     regexp -all -inline -line {^vin.*$} [sw2r_twotone::deck $sizes $design tt]
-} -result {{vin vin vin_2 sin(0 0.4 5000000)} {vin_2 vin_2 vcm sin(0 0.4 6000000)}}
+} -result {{vin vin vin_2 sin(0 0.4 5000000 0 0 180)} {vin_2 vin_2 vcm sin(0 0.4 6000000 0 0 72)}}
+
+test slew-deck-run {the run stops at the end of the window and both figures are taken over it} -body {
+    regexp -all -inline -line {^(?:tran|meas) .*$} [sw2r_twotone::deck $sizes $design tt]
+} -result {{tran 1e-09 4.5e-07 0 1e-09} {meas tran rate_max max rate from=1.5e-07 to=4.5e-07} {meas tran drive_max max drive from=1.5e-07 to=4.5e-07}}
 
 test slew-deck-slow {the slow deck takes the corner's supply, temperature and gap with gear integration} -body {
     set text [sw2r_twotone::deck $sizes $design slow]
     list [lindex [split $text \n] 0] {*}[regexp -all -inline -line {^(?:vdd |\.temp |\.option method|vphi1 ).*$} $text]
-} -result {{Switched-2R lossy integrator at slow, m = 0.5, tones 5000000, 6000000 Hz} {.temp 85} {.option method=gear} {vdd vdd 0 1.71} {vphi1 phi1 0 pulse(0 1.71 2.615e-09 2e-11 2e-11 4.73e-09 1e-08)}}
+} -result {{Switched-2R lossy integrator at slow, m = 0.5, tones 5000000, 6000000 Hz, in phase at 3e-07 s} {.temp 85} {.option method=gear} {vdd vdd 0 1.71} {vphi1 phi1 0 pulse(0 1.71 2.615e-09 2e-11 2e-11 4.73e-09 1e-08)}}
 
-test slew-deck-window {a window that holds no whole number of periods of a tone fails} -body {
-    sw2r_twotone::deck $sizes $design tt {window 0.5e-6}
+test slew-deck-window {without a peak, a window that holds no whole number of periods of a tone fails} -body {
+    sw2r_twotone::deck $sizes $design tt {peak {} window 0.5e-6}
 } -returnCodes error -result {sw2r_fc: the window holds 2.5 periods of 5000000 Hz, not a whole number}
+
+test slew-deck-peak-start {a peak at the start of the window fails} -body {
+    sw2r_twotone::deck $sizes $design tt {peak 150e-9}
+} -returnCodes error -result {sw2r_fc: the peak at 1.5e-07 s lies outside the window}
+
+test slew-deck-peak-end {a peak at the end of the window fails} -body {
+    sw2r_twotone::deck $sizes $design tt {peak 450e-9}
+} -returnCodes error -result {sw2r_fc: the peak at 4.5e-07 s lies outside the window}
+
+test slew-deck-peak-inside {a peak one clock period inside either end shifts both tones} -body {
+    lmap peak {160e-9 440e-9} {
+        regexp -all -inline -line {sin\(.*\)$} [sw2r_twotone::deck $sizes $design tt [list peak $peak]]
+    }
+} -result {{{sin(0 0.4 5000000 0 0 72)} {sin(0 0.4 6000000 0 0 14.4)}} {{sin(0 0.4 5000000 0 0 288)} {sin(0 0.4 6000000 0 0 129.6)}}}
+
+test slew-deck-peak-clock {a peak between clock periods fails} -body {
+    sw2r_twotone::deck $sizes $design tt {peak 305e-9}
+} -returnCodes error -result {sw2r_fc: the peak at 3.05e-07 s falls between clock periods}
+
+test slew-deck-peak-garbled {a garbled peak fails} -body {
+    sw2r_twotone::deck $sizes $design tt {peak 3e-7x}
+} -returnCodes error -result {atisr: peak "3e-7x" is not a number}
 
 test slew-deck-guard {a guard that leaves nothing of a phase fails} -body {
     sw2r_twotone::deck $sizes $design slow {guard 2.4e-9}

@@ -1,9 +1,4 @@
-package require tcltest 2.5
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require atisr
+source [file join [file dirname [file normalize [info script]]] preamble.tcl]
 source [file join $root tech sky130.tcl]
 
 set corners {

@@ -1,9 +1,4 @@
-package require tcltest 2.5
-namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require atisr
+source [file join [file dirname [file normalize [info script]]] preamble.tcl]
 source [file join $root tests cases sw2r_tau.tcl]
 
 set design_path [file join $root designs sw2r.tcl]
@@ -32,7 +27,7 @@ foreach name {switches shorted} switches {1 0} {
 
 # A failed run is kept to fail every case below.
 set started [clock milliseconds]
-set run_failed [catch {atisr::deck::run [dict values $decks] 2} logs]
+set run_failed [catch {atisr::ngspice::run [dict values $decks] 2} logs]
 puts [format "tau: two decks of %d samples at cold ran in %.1f s" \
     $samples [expr {([clock milliseconds] - $started) / 1e3}]]
 
@@ -49,7 +44,7 @@ proc log_of {name} {
 proc compare_sigma {label measured predicted} {
     global tolerance
     foreach value [list $measured $predicted] {
-        if {![atisr::deck::finite $value] || $value <= 0} {
+        if {![atisr::ramp::finite $value] || $value <= 0} {
             error "tau: $label sigma \"$value\" is not a number above 0"
         }
     }

@@ -1,33 +1,51 @@
 namespace eval atisr::cli {
 
-    variable usage {usage:
+    # USAGE
+    variable usage {
+        slopes {
   atisr slopes -m M -T T -C C -R0 R0 -R1 R1 -R2 R2 [-k K] [-G G]
   atisr slopes --sweep m -T T -C C -R0 R0 -R1 R1 -R2 R2 [-k K] [-G G]
-  atisr slopes --sweep T -m M -C C -R0 R0 -R1 R1 -R2 R2 [-k K] [-G G]
-  atisr table1
+  atisr slopes --sweep T -m M -C C -R0 R0 -R1 R1 -R2 R2 [-k K] [-G G]}
+        table1 {
+  atisr table1}
+        deck {
   atisr deck table1 DIR
-  atisr deck run DIR
-  atisr size DESIGN [-o SIZES]
-Values take SPICE suffixes (10n, 3p, 2.5k, 1meg).}
+  atisr deck run DIR}
+        size {
+  atisr size DESIGN [-o SIZES]}
+    }
 
-    # TABLE I CONDITIONS
-    variable table1 {T 10e-9 C 3e-12 R0 2500 R1 4000 R2 7000 k 1 G 1}
-    variable table1_duty {0.25 0.5 0.75}
+    proc usage {{command {}}} {
+        variable usage
+        if {$command eq ""} {
+            set text "usage:[join [dict values $usage] {}]\n  atisr \[CMD\] --help\n  atisr --version"
+        } else {
+            set text "usage:[dict get $usage $command]"
+        }
+        if {$command in {{} slopes}} {
+            append text "\nValues take SPICE suffixes (10n, 3p, 2.5k, 1meg)."
+        }
+        return $text
+    }
 
     proc number {name text} {
         set suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
-        if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} \
-                $text -> mantissa suffix]} {
+        if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+))(e[-+]?[0-9]+)?(meg|[fpnumkgt])?$} \
+                $text -> digits exponent suffix]} {
             error "atisr: $name \"$text\" is not a number"
         }
-        if {$suffix eq ""} {
-            return [expr {double($mantissa)}]
+        set value [expr {double("$digits$exponent")}]
+        if {$suffix ne ""} {
+            set value [expr {$value * [dict get $suffixes [string tolower $suffix]]}]
         }
-        return [expr {$mantissa * [dict get $suffixes [string tolower $suffix]]}]
+        # 1e400 reads as inf and 1e-400 as 0, so both are caught here with
+        # the text as given.
+        if {![atisr::ramp::finite $value] || ($digits != 0 && abs($value) < 1e-300)} {
+            error "atisr: $name \"$text\" is out of range"
+        }
+        return $value
     }
 
-    # Reads -name value pairs into a dict. Every name in required must be
-    # given, and no name outside known.
     proc options {arguments required known} {
         set values [dict create]
         set sweep ""
@@ -88,16 +106,16 @@ Values take SPICE suffixes (10n, 3p, 2.5k, 1meg).}
                 [dict get $values R1] [dict get $values R2] $k [dict get $values G]]
             puts ""
             puts [format "%-18s %12s" quantity value]
+            # The offsets scale with G k and G has no unit, so over k they
+            # are times.
             foreach {name key scale unit} {
                 a a 1e9 ns  b b 1e9 ns  c c 1e9 ns
                 S-1R s1r 1 {}  {S-2R low-R} s2r_low 1 {}  {S-2R high-R} s2r_high 1 {}
             } {
-                if {$unit eq ""} {
-                    set value [expr {[dict get $result $key] / $k}]
-                    set label "$name / k"
-                } else {
-                    set value [expr {[dict get $result $key] * $scale}]
-                    set label "$name ($unit)"
+                set value [expr {[dict get $result $key] / $k * $scale}]
+                set label "$name / k"
+                if {$unit ne ""} {
+                    append label " ($unit)"
                 }
                 puts [format "%-18s %12.4f" $label $value]
             }
@@ -128,30 +146,29 @@ Values take SPICE suffixes (10n, 3p, 2.5k, 1meg).}
     }
 
     # TABLE I
-    # The exact periodic solution, then the same with its decay factors at
-    # four decimals, which is the precision that reproduces the table.
+    # Decay factors at four decimals reproduce the paper's math column.
     proc table1 {arguments} {
-        variable table1
-        variable table1_duty
         if {[llength $arguments] > 0} {
             error "atisr: table1 takes no arguments"
         }
-        puts "Table I conditions: C = 3 pF, R0 = 2.5 kohm, R1 = 4 kohm, R2 = 7 kohm, T = 10 ns, k = 1"
-        puts "m = [join $table1_duty {, }] for both integrators (the header's 0.43 and 0.56 do not fit the 1R column)"
+        set duty $atisr::ramp::table1_duty
+        set table $atisr::ramp::table1
+        dict with table {
+            puts [format "Table I conditions: C = %g pF, R0 = %g kohm, R1 = %g kohm, R2 = %g kohm, T = %g ns, k = %g" \
+                [expr {$C * 1e12}] [expr {$R0 / 1e3}] [expr {$R1 / 1e3}] [expr {$R2 / 1e3}] \
+                [expr {$T * 1e9}] $k]
+        }
+        puts "m = [join $duty {, }] for both integrators (the header's 0.43 and 0.56 do not fit the 1R column)"
         puts ""
         foreach {title digits} {{exact} {} {decay factors at four decimals} 4} {
             puts "math column, $title"
-            puts [format "%-12s %8s %8s %8s" slope {*}$table1_duty]
+            puts [format "%-12s %8s %8s %8s" slope {*}$duty]
             set rows {s1r S-1R s2r_low {S-2R low-R} s2r_high {S-2R high-R}}
             foreach {key name} $rows {
                 set line [format "%-12s" $name]
-                foreach m $table1_duty {
-                    dict with table1 {
-                        set one [atisr::ramp::one_r $m $T $C $R0 $k $G $digits]
-                        set two [atisr::ramp::two_r $m $T $C $R1 $R2 $k $G $digits]
-                    }
-                    set all [dict merge $one $two]
-                    append line [format " %8.[expr {$digits eq {} ? 4 : 3}]f" [dict get $all $key]]
+                foreach m $duty {
+                    set value [dict get [atisr::ramp::table1 $m $digits] $key]
+                    append line [format " %8.[expr {$digits eq {} ? 4 : 3}]f" $value]
                 }
                 puts $line
             }
@@ -183,17 +200,29 @@ Values take SPICE suffixes (10n, 3p, 2.5k, 1meg).}
         if {[llength $decks] == 0} {
             error "atisr: no decks in $folder"
         }
-        set logs [atisr::deck::run $decks [cores]]
-        puts [format "%-8s %-10s %10s %10s %9s" deck figure deck engine "diff (%)"]
+        set engines [dict create]
         foreach deck $decks {
             set name [file rootname [file tail $deck]]
-            set engine [atisr::deck::engine $name]
-            set figures [atisr::deck::figures [dict get $logs $deck] [dict keys $engine]]
+            dict set engines $deck [atisr::deck::engine $name]
+        }
+        set logs [atisr::ngspice::run $decks [cores]]
+        set tolerance $atisr::deck::tolerance
+        set off {}
+        puts [format "%-8s %-10s %10s %10s %9s" deck figure deck engine "diff (%)"]
+        dict for {deck engine} $engines {
+            set name [file rootname [file tail $deck]]
+            set figures [atisr::ngspice::figures [dict get $logs $deck] [dict keys $engine]]
             dict for {figure value} $engine {
                 set measured [dict get $figures $figure]
-                puts [format "%-8s %-10s %10.4f %10.4f %9.3f" $name $figure $measured $value \
-                    [expr {100 * ($measured / $value - 1)}]]
+                set difference [expr {100 * ($measured / $value - 1)}]
+                puts [format "%-8s %-10s %10.4f %10.4f %9.3f" $name $figure $measured $value $difference]
             }
+            foreach {figure measured value} [atisr::deck::compare $figures $engine $tolerance] {
+                lappend off [format "%s %s (%+.3f %%)" $name $figure [expr {100 * ($measured / $value - 1)}]]
+            }
+        }
+        if {[llength $off] > 0} {
+            error [format "atisr: past %g %% of the engine: %s" [expr {100 * $tolerance}] [join $off {, }]]
         }
     }
 
@@ -234,14 +263,20 @@ Values take SPICE suffixes (10n, 3p, 2.5k, 1meg).}
     proc main {arguments} {
         variable usage
         set arguments [lassign $arguments command]
+        if {[dict exists $usage $command]
+                && ([lsearch -exact $arguments --help] >= 0 || [lsearch -exact $arguments -h] >= 0)} {
+            puts [usage $command]
+            return 0
+        }
         if {[catch {
             switch -- $command {
                 slopes {slopes $arguments}
                 table1 {table1 $arguments}
                 deck {deck $arguments}
                 size {size $arguments}
-                help - -h - --help {puts $usage}
-                default {error "atisr: unknown command \"$command\"\n$usage"}
+                help - -h - --help {puts [usage]}
+                --version {puts "atisr [package present atisr]"}
+                default {error "atisr: unknown command \"$command\"\n[usage]"}
             }
         } message]} {
             puts stderr $message

@@ -1,14 +1,15 @@
 namespace eval atisr::deck {
 
-    # Defaults of the ideal-switch decks. The pulse edge sets when the
-    # switches change (at its middle), and the windows start one edge
-    # after a phase begins and end where the next edge starts.
+    # DECK DEFAULTS
+    # The switches change at the middle of the pulse edge, so a window
+    # starts one edge after its phase begins and ends where the next edge
+    # starts.
     variable defaults {
         k 1e6 gain 1e6 edge 1e-12 steps 1000 settle 60 window 0 steady 1e-4
     }
+    variable tolerance 0.001 ;# deck against engine, relative
 
-    # Phase windows of clock period n, as {start end} for phase 1 (R1, or
-    # R0 conducting) and phase 2 (R2, or hold).
+    # Phase windows of period n
     proc windows {m T edge n} {
         set start [expr {$n * $T}]
         return [list \
@@ -20,18 +21,11 @@ namespace eval atisr::deck {
         return [format %.9g $value]
     }
 
-    # Tcl takes nan and inf for numbers, and no figure may be either.
-    proc finite {value} {
-        return [expr {[string is double -strict $value] && $value == $value
-                      && abs($value) < 1e300}]
-    }
-
-    # Writes a deck and returns its text. kind is 1r or 2r, resistors is
-    # {R0} or {R1 R2}. A window of 0 takes the largest capacitor current
-    # in the phase. A window above 0 takes the output's mean slope over
-    # that long at the phase's start (low-R and 1R) or end (high-R).
-    # Note that ngspice keeps a measure to 7 digits, so the output
-    # difference resolves a window under about 1 ns poorly.
+    # IDEAL-SWITCH DECK
+    # A window of 0 takes the largest capacitor current in the phase, and a
+    # longer one the mean output slope over that window. ngspice keeps a
+    # measure to 7 digits, so the output difference resolves a window
+    # under about 1 ns poorly.
     proc text {kind m T C resistors {options {}} {phases {}}} {
         variable defaults
         set options [dict merge $defaults $options]
@@ -52,20 +46,20 @@ namespace eval atisr::deck {
 
         set lines {}
         if {$kind eq "1r"} {
-            lassign $resistors R0
             if {[llength $resistors] != 1} {
                 error "atisr: a Switched-1R deck takes one resistor"
             }
+            lassign $resistors R0
             lappend lines "Switched-1R ramp response with ideal switches, m = $m"
             lappend lines "* written by atisr deck"
             lappend lines "rin in x1 [number $R0]" "rfb out x1 [number $R0]" \
                 "s1 x1 vg phase1 0 ideal"
             set figures {s1r}
         } elseif {$kind eq "2r"} {
-            lassign $resistors R1 R2
             if {[llength $resistors] != 2} {
                 error "atisr: a Switched-2R deck takes two resistors"
             }
+            lassign $resistors R1 R2
             if {$R1 > $R2} {
                 error "atisr: R1 = $R1 must not exceed R2 = $R2"
             }
@@ -94,9 +88,8 @@ namespace eval atisr::deck {
             "let slope = i(vsense) / [number [expr {$C * $k}]]" \
             "let rate = -deriv(v(out)) / [number $k]"
 
-        # One measure a figure in each of the last two periods. The second
-        # is printed only when the two agree, so that a deck that has not
-        # settled prints nothing.
+        # A figure is measured in each of the last two periods and printed
+        # only where the two agree, so an unsettled deck prints no slope.
         foreach period {0 1} suffix {_before {}} {
             lassign [lindex $phases $period] one two
             foreach figure $figures {
@@ -133,71 +126,36 @@ namespace eval atisr::deck {
         return "[join $lines \n]\n"
     }
 
-    # KIT MODELS AT A CORNER
-    # The kit's ss and ff sections pair the fets with nominal passives, so
-    # the model lines are built from the continuous files, in the order
-    # that the kit's sections include them, with the corner's own resistor
-    # and capacitor parameter files. corner holds process, res and cap.
-    # With mismatch 1 the kit draws its per-device mismatch terms.
-    proc kit_library {pdk corner {mismatch 0}} {
-        set kit [file join $pdk sky130A libs.tech combined]
-        set fets [dict get $corner process]
-        set resistors [dict get $corner res]
-        set capacitors [dict get $corner cap]
-        if {$fets ni {tt ss ff sf fs} || $resistors ni {nom low high} || $capacitors ni {nom low high}} {
-            error "atisr: no kit models for corner $fets, res $resistors, cap $capacitors"
-        }
-        set rescap [string map {nom typical} "res_${resistors}__cap_${capacitors}"]
-        set lines {}
-        if {$mismatch ni {0 1}} {
-            error "atisr: mismatch must be 0 or 1, not $mismatch"
-        }
-        foreach setting [list MC_MM_SWITCH=$mismatch MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1] {
-            lappend lines ".param $setting"
-        }
-        foreach file [list \
-                continuous/parameters_fet_$fets.spice \
-                continuous/parameters_res_$resistors.spice \
-                continuous/parameters_cap_$capacitors.spice \
-                continuous/models_global.spice \
-                continuous/models_fet.spice \
-                continuous/models_bjt.spice \
-                continuous/models_diodes.spice \
-                continuous/models_resistors.spice \
-                continuous/models_capacitors.spice \
-                corners/$fets.spice \
-                corners/$fets/specialized_cells.spice \
-                rescap/$rescap.spice \
-                rescap/${rescap}__lin.spice] {
-            lappend lines ".include \"[file join $kit $file]\""
-        }
-        return [join $lines \n]
-    }
-
     # TABLE I DECKS
-    variable conditions {
-        s1r_25 {1r 0.25} s1r_50 {1r 0.5} s1r_75 {1r 0.75}
-        s2r_25 {2r 0.25} s2r_50 {2r 0.5} s2r_75 {2r 0.75}
+    # Named by kind and duty in percent, s1r_25 to s2r_75
+    proc conditions {} {
+        set conditions [dict create]
+        foreach kind {1r 2r} {
+            foreach m $atisr::ramp::table1_duty {
+                dict set conditions [format s%s_%02d $kind [expr {round($m * 100)}]] [list $kind $m]
+            }
+        }
+        return $conditions
     }
 
     proc table1 {folder {options {}}} {
-        variable conditions
         file mkdir $folder
         set written {}
-        dict for {name condition} $conditions {
+        set table $atisr::ramp::table1
+        dict with table {}
+        dict for {name condition} [conditions] {
             lassign $condition kind m
-            set resistors [expr {$kind eq "1r" ? {2500} : {4000 7000}}]
+            set resistors [expr {$kind eq "1r" ? [list $R0] : [list $R1 $R2]}]
             set path [file join $folder $name.sp]
             set channel [open $path w]
-            puts -nonewline $channel [text $kind $m 10e-9 3e-12 $resistors $options]
+            puts -nonewline $channel [text $kind $m $T $C $resistors $options]
             close $channel
             lappend written $path
         }
         return $written
     }
 
-    # Returns the figures of measured that lie more than tolerance
-    # (relative) from reference, as name, measured and reference values.
+    # COMPARISON
     proc compare {measured reference tolerance} {
         set off {}
         dict for {name value} $reference {
@@ -206,7 +164,7 @@ namespace eval atisr::deck {
             }
             set got [dict get $measured $name]
             foreach number [list $got $value] {
-                if {![finite $number]} {
+                if {![atisr::ramp::finite $number]} {
                     error "atisr: $name \"$number\" is not a number"
                 }
             }
@@ -217,104 +175,18 @@ namespace eval atisr::deck {
         return $off
     }
 
-    # Slopes that the engine gives for a Table I deck.
     proc engine {name} {
-        variable conditions
-        lassign [dict get $conditions $name] kind m
-        if {$kind eq "1r"} {
-            return [dict create s1r [dict get [atisr::ramp::one_r $m 10e-9 3e-12 2500] s1r]]
+        set conditions [conditions]
+        if {![dict exists $conditions $name]} {
+            error "atisr: $name is not a Table I deck (s1r_25 to s2r_75)"
         }
-        set two [atisr::ramp::two_r $m 10e-9 3e-12 4000 7000]
-        return [dict create s2r_low [dict get $two s2r_low] s2r_high [dict get $two s2r_high]]
+        lassign [dict get $conditions $name] kind m
+        set slopes [atisr::ramp::table1 $m]
+        set figures [expr {$kind eq "1r" ? {s1r} : {s2r_low s2r_high}}]
+        return [dict filter $slopes script {figure value} {expr {$figure in $figures}}]
     }
 
     proc expected {name} {
         return [dict keys [engine $name]]
-    }
-
-    # Every "name = number" line of a log, for runs whose figures are not
-    # known ahead.
-    proc printed {log} {
-        set figures [dict create]
-        foreach line [split $log \n] {
-            if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
-                dict set figures $name $value
-            }
-        }
-        return $figures
-    }
-
-    # FIGURES FROM A RUN
-    # Every "name = number" line of the log is a figure. A line that names
-    # a figure but does not parse, an error line, or a figure that is
-    # expected and absent fails.
-    proc figures {log expected} {
-        set figures [dict create]
-        foreach line [split $log \n] {
-            if {[regexp -nocase {^\s*error} $line]} {
-                error "atisr: the deck reports: [string trim $line]"
-            }
-            foreach name $expected {
-                if {![regexp "^\\s*$name\\s*=" $line]} continue
-                if {![regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $line -> value]
-                        || ![finite $value]} {
-                    error "atisr: cannot read $name from \"[string trim $line]\""
-                }
-                dict set figures $name $value
-            }
-        }
-        foreach name $expected {
-            if {![dict exists $figures $name]} {
-                error "atisr: the deck printed no $name"
-            }
-        }
-        return $figures
-    }
-
-    # Runs decks with ngspice, at most jobs at once, and returns a dict of
-    # each deck's log. A deck whose ngspice exits non-zero fails the run.
-    proc run {decks {jobs 2}} {
-        variable pending $decks
-        variable running 0
-        variable logs [dict create]
-        variable failures {}
-        while {[llength $pending] > 0 || $running > 0} {
-            while {$running < $jobs && [llength $pending] > 0} {
-                set pending [lassign $pending deck]
-                # ngspice leaves files such as bsim4v5.out in its working
-                # folder, so each run starts in its deck's folder.
-                set here [pwd]
-                cd [file dirname [file normalize $deck]]
-                try {
-                    set channel [open |[list ngspice -b [file tail $deck] 2>@1] r]
-                } finally {
-                    cd $here
-                }
-                fconfigure $channel -blocking 0
-                fileevent $channel readable [list [namespace current]::collect $channel $deck]
-                dict set logs $deck ""
-                incr running
-            }
-            vwait [namespace current]::running
-        }
-        if {[llength $failures] > 0} {
-            error "atisr: ngspice failed on [join $failures {, }]"
-        }
-        return $logs
-    }
-
-    proc collect {channel deck} {
-        variable running
-        variable logs
-        variable failures
-        dict append logs $deck [read $channel]
-        if {![eof $channel]} {
-            return
-        }
-        fconfigure $channel -blocking 1
-        if {[catch {close $channel}]} {
-            lappend failures [file tail $deck]
-        }
-        incr running -1
     }
 }

@@ -10,8 +10,8 @@ namespace eval atisr::trim {
         return [expr {(1 << [dict get $trim bits]) - 1}]
     }
 
-    # Largest step between adjacent codes, over the smaller of the two,
-    # for capacitances listed in code order.
+    # STEPS
+    # A step is taken over the smaller of its two capacitances.
     proc largest_step {capacitances} {
         set largest 0.0
         foreach low [lrange $capacitances 0 end-1] high [lrange $capacitances 1 end] {
@@ -33,9 +33,8 @@ namespace eval atisr::trim {
     }
 
     # JOINING GATES
-    # Each bit's nfet is sized so that its on-resistance and its group
-    # place a zero at trim_zero_hz at the corner where that zero is
-    # lowest, in whole fingers and at least one.
+    # Each bit's nfet places the zero of its on-resistance and its group at
+    # trim_zero_hz where that zero is lowest, in whole fingers.
     proc join_widths {design tech circuit} {
         set trim [dict get $circuit trim]
         set finger [dict get $tech switch finger_um]
@@ -53,9 +52,8 @@ namespace eval atisr::trim {
         return $widths
     }
 
-    # Capacitance that the joining gates put on vg at a code. A set bit's
-    # gate is on and puts its whole channel there, a clear bit's gate
-    # only its junction.
+    # A set bit's gate is on and puts its whole channel on vg, a clear
+    # bit's gate only its junction.
     proc vg_farads {tech corner widths code} {
         set farads 0.0
         set bit 0
@@ -67,7 +65,6 @@ namespace eval atisr::trim {
         return $farads
     }
 
-    # The circuit with C and the vg capacitance of a code at one corner.
     proc at_code {circuit tech corner name code} {
         set trim [dict get $circuit trim]
         if {$code < 0 || $code > [last $trim] || $code != round($code)} {
@@ -85,11 +82,10 @@ namespace eval atisr::trim {
     }
 
     # COVER
-    # lows holds fc at the largest C and highs fc at the smallest C, keyed
-    # by corner and model. The highest of lows must lie under the target
-    # and the lowest of highs above it, each by half the step at that
-    # end. Returns the smaller relative margin, negative on a miss, with
-    # the key that sets it and its end.
+    # lows holds fc at the largest C and highs fc at the smallest C. The
+    # highest of lows must lie under the target and the lowest of highs
+    # above it, each by half the step at that end. The smaller margin is
+    # returned, negative on a miss, with its key and end.
     proc cover {lows highs target step_low step_high} {
         set top [atisr::size::worst $lows max]
         set bottom [atisr::size::worst $highs min]
@@ -101,8 +97,6 @@ namespace eval atisr::trim {
         return [list $bottom_margin $bottom smallest]
     }
 
-    # Ends of one candidate {fixed lsb nominal}: fc at m = 0.5 at the
-    # first and last code at every corner and crossing, in both models.
     proc ends {design tech choice candidate} {
         set trim [dict merge [dict get $choice trim] $candidate]
         set choice [dict replace $choice trim $trim side [side $design $tech $trim]]
@@ -122,8 +116,7 @@ namespace eval atisr::trim {
         return [list $lows $highs]
     }
 
-    # Side of the MiM unit, on the 5 nm grid, for which the nominal code
-    # gives C at tt.
+    # MIM UNIT
     proc side {design tech trim} {
         set mim [dict get $tech cap_mim_m3_1]
         set unit [expr {[dict get $design c_farads] / [units $trim [dict get $trim nominal]]}]
@@ -196,14 +189,8 @@ namespace eval atisr::trim {
             $bits [expr {$target / 1e6}] $fixed $lsb [dict get $candidate nominal] \
             [expr {-100 * $margin}] $name $model $end]
     }
-}
-
-namespace eval atisr::trim {
 
     # RESULT
-    # Codes with their C, the joining and shorting gates, fc at the ends
-    # of the tuning range for every code at every corner, the ends of the
-    # trim at every corner and crossing, and the code each corner takes.
     proc report {design tech choice circuits} {
         set trim [dict get $choice trim]
         set target [dict get $design fc_hz]
@@ -261,10 +248,8 @@ namespace eval atisr::trim {
         dict set result cover [cover $lows $highs $target $step_low $step_high]
         return $result
     }
-}
 
-namespace eval atisr::trim {
-
+    # REPORT
     proc text {trim design} {
         lassign [dict get $design duty_range] low high
         set middle [dict get $design duty_middle]
@@ -303,23 +288,5 @@ namespace eval atisr::trim {
             $middle [expr {[dict get $lows $top] / 1e6}] $top [expr {[dict get $highs $bottom] / 1e6}] $bottom]
         lappend lines [format "Least margin past half a step: %.2f %% (%s, %s C)" [expr {100 * $margin}] $key $end]
         return $lines
-    }
-}
-
-namespace eval atisr::size {
-
-    # Cutoff that the model predicts for written sizes at one corner or
-    # crossing, trim code and duty cycle. gbw 0 is an ideal op-amp.
-    proc predict {design tech sizes name code m model {gbw 0}} {
-        if {$model ni [models]} {
-            error "atisr: model $model is neither [join [models] { nor }]"
-        }
-        set conditions [conditions $design]
-        if {![dict exists $conditions $name]} {
-            error "atisr: no corner or crossing $name in the design"
-        }
-        set circuit [circuit $design $tech [dict get $sizes choice] $model]
-        set circuit [atisr::trim::at_code $circuit $tech [dict get $conditions $name] $name $code]
-        return [cutoff $circuit $name $m $gbw]
     }
 }

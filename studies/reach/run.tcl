@@ -156,7 +156,7 @@ proc prepare {folder name deck parameters network} {
     set corner [dict get $corners $name]
     file mkdir $folder
     set written "* written by studies/reach/run.tcl for corner $name"
-    write_file [file join $folder corner.spice] "$written\n[atisr::deck::kit_library $env(PDK_ROOT) $corner]\n"
+    write_file [file join $folder corner.spice] "$written\n[atisr::ngspice::kit_library $env(PDK_ROOT) $corner]\n"
     write_file [file join $folder network.spice] $network
     write_file [file join $folder case.spice] \
         "$written\n.param vdd=[dict get $corner vdd] $parameters\n.temp [dict get $corner temp]\n"
@@ -220,7 +220,7 @@ proc run_jobs {jobs} {
 
 proc figures {folder names} {
     global logs
-    if {[catch {atisr::deck::figures [dict get $logs $folder] $names} values]} {
+    if {[catch {atisr::ngspice::figures [dict get $logs $folder] $names} values]} {
         fail "$folder: $values"
     }
     return $values

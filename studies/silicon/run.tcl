@@ -82,29 +82,11 @@ foreach frequency [dict keys $sw2r_silicon::windows] {
     }
 }
 
-# The runner prints nothing until every deck is done, so a trace on its
-# count of running decks reports each one as it ends.
-set started [clock seconds]
-set finished 0
-set last_running 0
-proc progress {args} {
-    global started finished last_running paths
-    set running $::atisr::deck::running
-    if {$running < $last_running} {
-        incr finished
-        puts [format "silicon: %d of %d decks done after %.1f min" $finished [llength $paths] \
-            [expr {([clock seconds] - $started) / 60.0}]]
-        flush stdout
-    }
-    set last_running $running
-}
 puts "silicon: running [llength $paths] decks, $jobs at a time, in $run_root"
 flush stdout
-trace add variable ::atisr::deck::running write progress
-if {[catch {atisr::deck::run $paths $jobs} logs]} {
+if {[catch {atisr::ngspice::run $paths $jobs silicon} logs]} {
     fail $logs
 }
-trace remove variable ::atisr::deck::running write progress
 
 # RECORD
 set record [dict create]

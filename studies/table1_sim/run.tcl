@@ -12,9 +12,9 @@ if {$argc > 0} {
 set max_jobs 3
 
 # TABLE I
-set period 10e-9
-set capacitance 3e-12
-set duties {0.25 0.5 0.75}
+set period [dict get $atisr::ramp::table1 T]
+set capacitance [dict get $atisr::ramp::table1 C]
+set duties $atisr::ramp::table1_duty
 set figures {s1r s2r_low s2r_high}
 set labels {s1r S-1R s2r_low {S-2R low-R} s2r_high {S-2R high-R}}
 set paper_sim {
@@ -92,7 +92,7 @@ proc deviation {value reference} {
 # turns inside a long step. Such a deck prints no figure, so both periods are
 # read from its measure lines and the second one is used.
 proc read_figures {log names} {
-    if {![catch {atisr::deck::figures $log $names} figures]} {
+    if {![catch {atisr::ngspice::figures $log $names} figures]} {
         return [list $figures {}]
     }
     set figures [dict create]
@@ -117,7 +117,8 @@ foreach {name label options} $variants {
     set folder [file join $run_root $name]
     file mkdir $folder
     foreach duty $duties {
-        foreach kind {1r 2r} resistors {{2500} {4000 7000}} {
+        foreach kind {1r 2r} resistors [list [dict get $atisr::ramp::table1 R0] \
+                [dict values [dict filter $atisr::ramp::table1 key R1 R2]]] {
             if {[dict exists $options mean]} {
                 set text [mean_text $kind $duty $resistors $options]
             } else {
@@ -132,7 +133,7 @@ foreach {name label options} $variants {
 }
 
 # RUNS
-set logs [atisr::deck::run $decks $max_jobs]
+set logs [atisr::ngspice::run $decks $max_jobs]
 set values [dict create]
 set unsettled {}
 dict for {path log} $logs {
@@ -150,11 +151,9 @@ dict for {path log} $logs {
 
 # ENGINE
 foreach duty $duties {
-    dict set values engine s1r $duty \
-        [dict get [atisr::ramp::one_r $duty $period $capacitance 2500] s1r]
-    set two [atisr::ramp::two_r $duty $period $capacitance 4000 7000]
-    foreach figure {s2r_low s2r_high} {
-        dict set values engine $figure $duty [dict get $two $figure]
+    set slopes [atisr::ramp::table1 $duty]
+    foreach figure {s1r s2r_low s2r_high} {
+        dict set values engine $figure $duty [dict get $slopes $figure]
     }
 }
 set rows [linsert $variants 0 engine {engine (exact)} {}]

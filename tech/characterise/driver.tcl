@@ -121,7 +121,7 @@ namespace eval driver {
             error "driver: no $name in the ngspice output"
         }
         set value [dict get $figures $name]
-        if {![atisr::deck::finite $value]} {
+        if {![atisr::ramp::finite $value]} {
             error "driver: $name \"$value\" is not a number"
         }
         return $value
@@ -174,7 +174,7 @@ namespace eval driver {
         }
         set best {}
         dict for {name value} $values {
-            if {![atisr::deck::finite $value]} {
+            if {![atisr::ramp::finite $value]} {
                 error "driver: $name \"$value\" is not a number"
             }
             if {$best eq "" || $value > [dict get $values $best]} {
@@ -231,7 +231,7 @@ dict for {condition bias} $driver::conditions {
     lappend decks $condition $deck
 }
 
-set logs [atisr::deck::run [dict values $decks] $jobs]
+set logs [atisr::ngspice::run [dict values $decks] $jobs]
 set table [dict create]
 set gates [dict create]
 dict for {condition deck} $decks {
@@ -239,7 +239,7 @@ dict for {condition deck} $decks {
     set channel [open [file join $folder $condition.log] w]
     puts -nonewline $channel $log
     close $channel
-    set figures [atisr::deck::printed $log]
+    set figures [atisr::ngspice::printed $log]
     set vdd [dict get $driver::conditions $condition vdd]
     dict for {name case} $driver::cases {
         dict set table $condition $name [driver::result $figures $name $case $cgg $vdd]

@@ -68,7 +68,7 @@ proc draws {log} {
         }
         if {![regexp {^\s*draw\M} $line]} continue
         if {![regexp {^draw (\d+) (\w+) g = (\S+)$} $line -> sample name value]
-                || ![atisr::deck::finite $value] || $value <= 0} {
+                || ![atisr::ramp::finite $value] || $value <= 0} {
             error "cannot read the draw \"$line\""
         }
         dict lappend draws $name $sample $value
@@ -222,7 +222,7 @@ foreach range $parallel_seeds {
     dict set decks parallel_$part $deck
 }
 
-set logs [atisr::deck::run [dict values $decks] $jobs]
+set logs [atisr::ngspice::run [dict values $decks] $jobs]
 set outputs [dict create]
 dict for {name deck} $decks {
     set log [dict get $logs $deck]
@@ -237,8 +237,8 @@ dict for {name deck} $decks {
 set figures [dict create]
 foreach condition [dict keys $conditions] {
     dict set figures $condition [dict merge \
-        [atisr::deck::printed [dict get $outputs $condition]] \
-        [atisr::deck::printed [dict get $outputs on_$condition]]]
+        [atisr::ngspice::printed [dict get $outputs $condition]] \
+        [atisr::ngspice::printed [dict get $outputs on_$condition]]]
 }
 set switch [dict create]
 set rows {}

@@ -7,7 +7,7 @@ namespace eval sw2r_fc {
         settle 200e-9 window 2e-6 max_step 1e-9 reltol 1e-4 gain 1e5
         load_ohms 10e3 load_farads 1e-12 finger 10.0 diffusion 0.29 steady 2e-3
         corner tt library {} tones {} measure gain guard 0.5e-9 method {}
-        trim {} body_factor {} tstep {}
+        trim {} body_factor {} tstep {} peak {}
     }
 
     variable length_cut 0.0592   ;# um, the kit's leff = l - 0.0592 of res_xhigh_po
@@ -47,6 +47,10 @@ namespace eval sw2r_fc {
     # sines of the same amplitude in series with the input. With measure
     # peaks the deck prints the largest output slope and op-amp current of
     # the window instead of the gain, and method sets the integration.
+    # peak shifts every tone so that all of them rise through zero at that
+    # time, which must lie in the window on a whole clock period. The
+    # largest slope of the beat then falls there and the window need not
+    # hold whole periods of the tones.
     #
     # trim draws the C trim at that code with its gates instead of the
     # nominal C as plain units. body_factor scales the body of every
@@ -70,11 +74,16 @@ namespace eval sw2r_fc {
         if {$measure eq "gain"} {
             set span "half the window"
             set counts [list "input periods" [expr {$half * $fin}] "clock periods" [expr {$half * $clock}]]
+            foreach tone $tones {
+                lappend counts "periods of [number $tone] Hz" [expr {$half * $tone}]
+            }
         } elseif {$measure eq "peaks"} {
             set span "the window"
             set counts [list "clock periods" [expr {$window * $clock}]]
-            foreach tone [list $fin {*}$tones] {
-                lappend counts "periods of [number $tone] Hz" [expr {$window * $tone}]
+            if {$peak eq ""} {
+                foreach tone [list $fin {*}$tones] {
+                    lappend counts "periods of [number $tone] Hz" [expr {$window * $tone}]
+                }
             }
         } else {
             error "sw2r_fc: measure $measure is neither gain nor peaks"
@@ -92,6 +101,15 @@ namespace eval sw2r_fc {
         }
         set vcm [expr {$vdd / 2}]
         set stop [expr {$settle + $window}]
+        if {$peak ne ""} {
+            atisr::ramp::check peak $peak
+            if {$peak <= $settle || $peak >= $stop} {
+                error "sw2r_fc: the peak at [number $peak] s lies outside the window"
+            }
+            if {![whole [expr {$peak * $clock}]]} {
+                error "sw2r_fc: the peak at [number $peak] s falls between clock periods"
+            }
+        }
 
         set tones [linsert $tones 0 $fin]
         set input "fin = [number $fin] Hz"
@@ -104,6 +122,9 @@ namespace eval sw2r_fc {
         }
         if {$body_factor ne ""} {
             append title ", resistor bodies times [number $body_factor]"
+        }
+        if {$peak ne ""} {
+            append title ", in phase at [number $peak] s"
         }
         set lines [list $title]
         if {$library eq ""} {
@@ -130,7 +151,13 @@ namespace eval sw2r_fc {
         for {set index 1} {$index <= $count} {incr index} {
             set from [expr {$index == 1 ? "vin" : "vin_$index"}]
             set to [expr {$index == $count ? "vcm" : "vin_[expr {$index + 1}]"}]
-            lappend lines "$from $from $to sin(0 [number $amplitude] [number [lindex $tones $index-1]])"
+            set tone [lindex $tones $index-1]
+            set shift {}
+            if {$peak ne ""} {
+                set degrees [expr {round(-360e6 * $tone * $peak) % 360000000 / 1e6}]
+                set shift " 0 0 [number $degrees]"
+            }
+            lappend lines "$from $from $to sin(0 [number $amplitude] [number $tone]$shift)"
         }
 
         lappend lines "" "* RESISTORS"
@@ -204,10 +231,23 @@ namespace eval sw2r_fc {
             return "[join $lines \n]\n"
         }
 
+        # With several tones each has its own bins and gain, numbered in
+        # the order fin, tones (gain1, gain2 and so on).
+        set labels {{}}
+        if {$count > 1} {
+            set labels {}
+            for {set index 1} {$index <= $count} {incr index} {
+                lappend labels $index
+            }
+        }
         lappend lines "" "* DFT PRODUCTS"
-        foreach signal {in out} node {vin vout} {
-            foreach part {sin cos} {
-                lappend lines "b${signal}_$part ${signal}_$part 0 v=(v($node)-v(vcm))*${part}(2*pi*[number $fin]*time)"
+        set products {}
+        foreach label $labels tone $tones {
+            foreach signal {in out} node {vin vout} {
+                foreach part {sin cos} {
+                    lappend lines "b$signal${label}_$part $signal${label}_$part 0 v=(v($node)-v(vcm))*${part}(2*pi*[number $tone]*time)"
+                    lappend products $signal${label}_$part
+                }
             }
         }
 
@@ -219,36 +259,44 @@ namespace eval sw2r_fc {
             set tstep $max_step
         }
         lappend lines "" ".control" "set num_threads=1" \
-            "save in_sin in_cos out_sin out_cos" \
+            "save [join $products]" \
             "tran [number $tstep] [number $stop] 0 [number $max_step]"
 
         # One bin for each half of the window, and the gain of the whole
         # window is printed only when the halves agree. Numerical noise
         # keeps them up to 0.05 % apart after settling, so steady is 0.2 %.
-        foreach suffix {_first _second} from [list $settle [expr {$settle + $half}]] {
-            set to [expr {$from + $half}]
-            foreach signal {in out} {
-                foreach part {sin cos} {
-                    lappend lines "meas tran ${signal}_$part$suffix integ v(${signal}_$part) from=[number $from] to=[number $to]"
+        set checks {}
+        set prints {}
+        foreach label $labels {
+            foreach suffix {_first _second} from [list $settle [expr {$settle + $half}]] {
+                set to [expr {$from + $half}]
+                foreach signal {in out} {
+                    foreach part {sin cos} {
+                        lappend lines "meas tran $signal${label}_$part$suffix integ v($signal${label}_$part) from=[number $from] to=[number $to]"
+                    }
                 }
+                lappend lines "let gain$label$suffix = sqrt(out${label}_sin$suffix^2 + out${label}_cos$suffix^2) / sqrt(in${label}_sin$suffix^2 + in${label}_cos$suffix^2)"
             }
-            lappend lines "let gain$suffix = sqrt(out_sin$suffix^2 + out_cos$suffix^2) / sqrt(in_sin$suffix^2 + in_cos$suffix^2)"
-        }
-        set sums {}
-        foreach signal {in out} {
-            set squares {}
-            foreach part {sin cos} {
-                lappend squares "(${signal}_${part}_first + ${signal}_${part}_second)^2"
+            set sums {}
+            foreach signal {in out} {
+                set squares {}
+                foreach part {sin cos} {
+                    lappend squares "($signal${label}_${part}_first + $signal${label}_${part}_second)^2"
+                }
+                lappend sums "sqrt([join $squares { + }])"
             }
-            lappend sums "sqrt([join $squares { + }])"
+            lappend lines "let gain$label = [lindex $sums 1] / [lindex $sums 0]"
+            # ngspice takes > in a control line as an output redirect, so
+            # the comparison is written gt.
+            lappend checks "abs(gain${label}_second - gain${label}_first) gt [number $steady] * gain$label"
+            lappend prints "print gain${label}_first" "print gain${label}_second" "print gain$label"
         }
-        # ngspice takes > in a control line as an output redirect, so the
-        # comparison is written gt.
-        lappend lines "let gain = [lindex $sums 1] / [lindex $sums 0]" \
-            "let unsettled = abs(gain_second - gain_first) gt [number $steady] * gain" \
+        if {$count > 1} {
+            set checks [lmap check $checks {string cat ( $check )}]
+        }
+        lappend lines "let unsettled = [join $checks { or }]" \
             "if unsettled" "echo \"error: the gain has not settled\"" "else" \
-            "print gain_first" "print gain_second" "print gain" "end" \
-            "quit" ".endc" ".end"
+            {*}$prints "end" "quit" ".endc" ".end"
         return "[join $lines \n]\n"
     }
 
@@ -367,7 +415,7 @@ namespace eval sw2r_fc {
     # tc1, tc2, tnom and the sheet resistance of the res_xhigh_po body for
     # the resistor parameter file res (nom, low or high). The sheet is
     # taken at corner_factor 1 and without process spread, as
-    # atisr::deck::kit_library sets them.
+    # atisr::ngspice::kit_library sets them.
     proc body_coefficients {pdk res} {
         variable numeral
         if {$res ni {nom low high}} {
@@ -395,8 +443,8 @@ namespace eval sw2r_fc {
     }
 
     # The gain that a deck's log prints, which must be a positive number.
-    proc gain {log} {
-        set gain [dict get [atisr::deck::figures $log gain] gain]
+    proc gain {log {name gain}} {
+        set gain [dict get [atisr::ngspice::figures $log $name] $name]
         if {$gain <= 0} {
             error "sw2r_fc: the deck printed a gain of $gain"
         }

@@ -62,7 +62,7 @@ namespace eval sw2r_silicon {
         return [string tolower [md5::md5 -hex [string map [list $pdk PDK_ROOT] $text]]]
     }
 
-    # The lines of a log that atisr::deck::figures reads: every
+    # The lines of a log that atisr::ngspice::figures reads: every
     # "name = value" line and every error line.
     proc printed {log} {
         set lines {}

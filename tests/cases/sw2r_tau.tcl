@@ -44,7 +44,7 @@ namespace eval sw2r_tau {
         set with [expr {$switches ? "with switches" : "with switches shorted"}]
         set lines [list [format "Tau ratio mismatch of the Switched-2R resistor sets, %s, at %s %s V %s C, res %s, cap %s" \
             $with [dict get $corner process] $vdd [dict get $corner temp] [dict get $corner res] [dict get $corner cap]]]
-        lappend lines "* written by sw2r_tau::deck" [atisr::deck::kit_library $env(PDK_ROOT) $corner 1] \
+        lappend lines "* written by sw2r_tau::deck" [atisr::ngspice::kit_library $env(PDK_ROOT) $corner 1] \
             ".temp [dict get $corner temp]"
 
         lappend lines "" "* SUPPLIES" \
@@ -124,7 +124,7 @@ namespace eval sw2r_tau {
                 continue
             }
             if {![regexp {^sample (\d+) g1 = (\S+) g2 = (\S+)$} $line -> sample g1 g2]
-                    || ![atisr::deck::finite $g1] || ![atisr::deck::finite $g2]} {
+                    || ![atisr::ramp::finite $g1] || ![atisr::ramp::finite $g2]} {
                 error "sw2r_tau: cannot read \"$line\""
             }
             set expected [expr {[llength $pairs] + 1}]

@@ -127,7 +127,7 @@ puts -nonewline $channel $text
 close $channel
 lappend decks mismatch $deck
 
-set logs [atisr::deck::run [dict values $decks] $jobs]
+set logs [atisr::ngspice::run [dict values $decks] $jobs]
 set outputs [dict create]
 dict for {name deck} $decks {
     set log [dict get $logs $deck]
@@ -140,7 +140,7 @@ dict for {name deck} $decks {
 # BIAS POINTS
 set figures [dict create]
 foreach corner [dict keys $corners] {
-    dict set figures $corner [atisr::deck::printed [dict get $outputs $corner]]
+    dict set figures $corner [atisr::ngspice::printed [dict get $outputs $corner]]
 }
 set bias [dict create]
 dict for {group entry} $groups {

@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 | `make layout` | draws every cell with Magic and writes `build/mag/CELL.mag` and `build/gds/CELL.gds` |
 | `make check` | builds every layout, checks the guard rings, runs the tests, prints `signoff/pending` and runs `signoff run signoff/sw2r.toml` |
 
-`make doc` draws the slopes of the ramp analysis against m and T as `build/doc/figure6.svg`. `make test` runs the tests alone and ends with the line `N passed, N failed`. A case that fails today and stays in is listed in `tests/misses` with its reason, and does not fail the run. CI runs `.ci/run`, which installs what the build uses and then runs `make check`.
+`make doc` draws the slopes of the ramp analysis against m and T as `build/doc/figure6.svg`. `make test` runs the tests alone, prints a line as each test file ends (cases, failures, seconds) and ends with the line `N passed, N failed`. A case that fails today and stays in is listed in `tests/misses` with its reason, and does not fail the run. A test file that stops early, or that runs fewer cases than `tests/counts` gives for it, fails the run. When cases are added, the run prints the new counts and writes them to `build/tests.counts`, which is copied over `tests/counts`. CI runs `.ci/run`, which installs what the build uses and then runs `make check`.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything which failed is on the pending list, and the block is not signed off then either.
 
@@ -21,14 +21,15 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Command | Prints |
 |---|---|
-| `bin/atisr slopes -m M -T T -C C -R0 R0 -R1 R1 -R2 R2 [-k K] [-G G]` | the offsets a, b and c and the slopes S-1R, S-2R low-R and S-2R high-R over k |
+| `bin/atisr slopes -m M -T T -C C -R0 R0 -R1 R1 -R2 R2 [-k K] [-G G]` | the offsets a, b and c over k (in ns) and the slopes S-1R, S-2R low-R and S-2R high-R over k |
 | `bin/atisr slopes --sweep m ...` or `--sweep T ...` | the slopes against m (0.05 to 0.95) or T (1 to 40 ns) |
 | `bin/atisr table1` | the math column of Table I of the paper, exact and at the paper's precision |
 | `bin/atisr deck table1 DIR` | writes the ideal-switch ngspice decks of the Table I conditions into DIR |
-| `bin/atisr deck run DIR` | runs those decks and prints their slopes against the engine |
-| `bin/atisr size DESIGN [-o SIZES]` | sizes G, the resistor sets, C and the switches, prints the predicted cutoff and span at every corner, and writes `build/NAME/sizes.tcl` |
+| `bin/atisr deck run DIR` | runs those decks and prints their slopes against the engine, and fails naming each slope that lies more than 0.1 % from it |
+| `bin/atisr size DESIGN [-o SIZES]` | sizes G, the resistor sets, C, its trim and the switches, prints the predicted cutoff and span at every corner with the terms of the cutoff, the trim table, each corner's code and the op-amp's currents, and writes `build/NAME/sizes.tcl` |
+| `bin/atisr [CMD] --help`, `bin/atisr --version` | the usage of every command or of one, and the version |
 
-Values take SPICE suffixes (`10n`, `3p`, `2.5k`). The analysis and its findings on the paper's printed forms are in `doc/ramp_analysis.md`, and the sizing in `doc/sizing.md`.
+Values take SPICE suffixes (`10n`, `3p`, `2.5k`). A value that is not finite or that underflows (`1e400`, `1e-400`) stops the command with its name. The analysis and its findings on the paper's printed forms are in `doc/ramp_analysis.md`, and the sizing in `doc/sizing.md`.
 
 ## Tools
 
@@ -40,7 +41,7 @@ Values take SPICE suffixes (`10n`, `3p`, `2.5k`). The analysis and its findings 
 | Netgen | LVS, through `signoff` | the machine's, or Debian's `netgen-lvs` where it is missing (Debian's `netgen` is an unrelated mesh generator) |
 | KLayout | the kit's DRC deck, through `signoff` | the machine's, or Debian's `klayout` |
 | tclsh 8.6 with tcltest and tcllib | the tool and its tests | Debian's `tcl` and `tcllib` |
-| Python with the `klayout` module | the guard-ring check (`layout/check_guards`) | the Python that `PYTHON_EXE` names, or PyPI's `klayout` in the system Python |
+| Python with the `klayout` module | the guard-ring check (`layout/check_guards`) | the Python that `PYTHON_EXE` names, or `python3` where it has the module, or else PyPI's `klayout` in a virtual environment under `build/klayout-python` (Debian's `python3-venv`) |
 
 The process kit is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
@@ -53,11 +54,11 @@ The process kit is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 | Path | Contents |
 |---|---|
 | `layout/` | drawing procedures (`draw.tcl`), one drawing script a cell, `build.tcl` (which Magic runs), and the guard-ring check with its list of guarded cells (`check_guards`, `guards`) |
-| `bin/atisr`, `lib/atisr/` | the command and its Tcl package (ramp engine, decks, sizing) |
+| `bin/atisr`, `lib/atisr/` | the command and its Tcl package (ramp engine, decks, ngspice runner and kit header, and the sizing in its design, device, cutoff, loop, op-amp and report files) |
 | `designs/sw2r.tcl` | the proof block's design inputs |
 | `tech/sky130.tcl`, `tech/characterise/` | the process numbers that the sizing uses, each cited to the kit's model files, and the runs that measure the switch devices |
 | `cells/` | schematics of the cells as SPICE (hand-written for the leaf cells) |
 | `signoff/` | `sw2r.toml`, the locked `sw2r.limits.toml` and the pending list |
-| `tests/` | tcltest suites, `cases/`, `fixtures/` and `misses` |
+| `tests/` | tcltest suites with their shared `preamble.tcl`, `cases/`, `fixtures/`, `misses` and `counts` |
 | `studies/` | runs made once outside CI, with their decks and notes |
 | `doc/` | design notes and the design review |

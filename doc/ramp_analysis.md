@@ -17,7 +17,7 @@ Below, G is folded into k (the output slope scales with G), and E is the decay o
     a = k·(1 − m)·T/(1 − E0) − k·(R − R0)·C
     S-1R = (k·R·C + a)/(R0·C)
 
-and the largest slope is at the start of tracking.
+and the largest slope is at the start of tracking. The two terms of a cancel when x = m·T/(R0·C) is small (at m = 1e-8 the direct form gave a/k = 6.64 ns against the limit of 5.00 ns), so the engine writes a = k·(1 − m)·T·(1/(1 − E0) − 1/x), takes 1 − E0 from a stable expm1, and sums the bracket as its series 1/2 + x/12 − x³/720 + … below x = 0.1. The bracket tends to 1/2, so a/k tends to T/2 as m falls.
 
 **Switched-2R.** Phase 1 (R1, for m·T) starts at u = −b and ends at u = c. Phase 2 (R2, for (1 − m)·T) returns to −b. With U1 = k·(R − R1)·C and U2 = k·(R − R2)·C,
 
@@ -39,11 +39,11 @@ At the Table I conditions (C = 3 pF, R0 = 2.5 kΩ, R1 = 4 kΩ, R2 = 7 kΩ, T = 1
 
 | m | Quantity | Printed form | Periodic solution | Table I math |
 |---|---|---|---|---|
-| 0.5 | a (ns) | 2.362 | 2.776 | |
+| 0.5 | a / k (ns) | 2.362 | 2.776 | |
 | 0.5 | S-1R | 2.315 | 2.370 | 2.370 |
-| 0.25 | a (ns) | −30.42 | 3.958 | |
+| 0.25 | a / k (ns) | −30.42 | 3.958 | |
 | 0.25 | S-1R | −0.056 | 4.528 | 4.527 |
-| 0.5 | b, c (ns) | 1.761, −0.303 | 0.696, 0.656 | |
+| 0.5 | b / k, c / k (ns) | 1.761, −0.303 | 0.696, 0.656 | |
 | 0.5 | S-2R low-R | 1.419 | 1.331 | 1.331 |
 | 0.5 | S-2R high-R | 0.796 | 0.760 | 0.760 |
 
@@ -75,7 +75,7 @@ The sizing uses the exact solution. The two exact entries that lie outside 0.000
 
 Every figure is measured in the last two periods, and a deck prints its figures only where the two agree within 1e-4. A deck stopped short of the periodic steady state therefore prints an error line and no slope.
 
-`bin/atisr deck run DIR` runs the decks (one ngspice thread each, as many at once as there are cores) and prints them against the engine. The deck values below come from that command on the decks of `bin/atisr deck table1`:
+`bin/atisr deck run DIR` runs the decks (one ngspice thread each, as many at once as there are cores) and prints them against the engine. It exits non-zero and names every slope that lies more than 0.1 % from the engine. The deck values below come from that command on the decks of `bin/atisr deck table1`:
 
 | Slope | m | Deck | Engine | Table I math | Table I sim | Deck against sim |
 |---|---|---|---|---|---|---|

@@ -6,14 +6,16 @@
 
 Averaged over a clock period, the integrator is a lossy integrator whose feedback conductance is
 
-    Gf = (m − g/T)/(R1fb + Ron·(1 + R1fb/R1in)) + (1 − m − g/T)/(R2fb + Ron·(1 + R2fb/R2in)) + f·(Cx1 + Cx2)/(1 + G)
+    Gf = (m − g/T)/(R1fb + Ron·(1 + R1fb/R1in)) + (1 − m − g/T)/(R2fb + Ron·(1 + R2fb/R2in)) + f·(D1 + D2)/(1 + G)
 
 and whose input conductance is G·Gf. The terms carry the corrections of the plan:
 
 - Each switch is the shared leg of a T of Rin, Rfb and Ron, so a set acts as Rfb + Ron·(1 + Rfb/Rin), that is Rfb + Ron·(1 + G).
 - The gap g shortens both phases.
-- Each floating x node heads for (G·vin + vout)/(1 + G) and dumps Cx times the voltage it has reached into the virtual ground once a period. Cx is the switch's off-state junction capacitance on the x side plus a third of the substrate capacitance of the two resistors of the set, which is the charge a resistor string gives up at one end when that end steps. The strings of the high-R set do not settle within a phase. While the set is open, x charges through Rin ∥ Rfb with time constant Cx·(Rin ∥ Rfb). While it is closed, the junction empties at once through Ron, but the strings give up their charge with their slowest mode, R·C/π² of the slower string. With a the part of x's step left at the end of the open phase and b the part of the strings' charge left at the end of the closed phase, the periodic state dumps Cj·(1 − a) + (Cx − Cj)·(1 − a)(1 − b)/(1 − a·b) a period. A first model that took the whole step, with segments of 15.5 µm, lay 9 to 13 % above switched transients at fast and cold_high_rc. With the present sizes the switched transients lie 0.75 to 3.16 % above this one (`tests/fc.test` at tt, `tests/silicon.test` at fast and cold_high_rc, runs of 2026-12-24), so the model's cutoff lies low. A larger dump raises the cutoff, so the model most likely takes too little of the strings' charge; no run has yet split this error into its terms.
+- Each floating x node heads for (G·vin + vout)/(1 + G) and dumps Cx times the voltage it has reached into the virtual ground once a period. Cx is the switch's off-state junction capacitance on the x side plus a third of the substrate capacitance of the two resistors of the set, which is the charge a resistor string gives up at one end when that end steps. The strings of the high-R set do not settle within a phase. While the set is open, x charges through Rin ∥ Rfb with time constant Cx·(Rin ∥ Rfb). While it is closed, the junction empties at once through Ron, but the strings give up their charge with their slowest mode, R·C/π² of the slower string. With a the part of x's step left at the end of the open phase and b the part of the strings' charge left at the end of the closed phase, the periodic state dumps D = Cj·(1 − a) + (Cx − Cj)·(1 − a)(1 − b)/(1 − a·b) a period. A first model that took the whole step, with segments of 15.5 µm, lay 9 to 13 % above switched transients at fast and cold_high_rc. With the present sizes the switched transients lie 0.75 to 3.07 % above this one (`tests/fc.test` at tt, `tests/silicon.test` at fast and cold_high_rc, runs of 2026-12-24), so the model's cutoff lies low. A larger dump raises the cutoff, so the model most likely takes too little of the strings' charge; no run has yet split this error into its terms.
 - The op-amp is a single pole at its gain-bandwidth, loaded at vg by C, the virtual-ground budget and the trim's joining gates at the code in use, with a noise gain of 1 + G at DC. The cutoff is where |H| falls by 3 dB from its DC value.
+
+`atisr size` prints these terms at m = 0.5 for every corner and model: Reff, C, Cx1, Cx2, the dump D1 + D2 and each correction's share of 1/(2π·Reff·C), so the printed fc can be recomputed from the table (`size-terms-recompute`). At tt in the ngspice model the x nodes add 26.6 % and the gap, the switches and the op-amp take 3.0, 0.9 and 6.6 %.
 
 Every figure is given for two resistor models. The "ngspice" model is what the kit's ngspice simulation does, where the res_xhigh_po body has no temperature coefficient because its resistance is an expression. The "silicon" model applies the model's own coefficients (design review R10). Sign-off simulates the first, and the part follows the second, so a check takes the worse of the two.
 
@@ -129,7 +131,7 @@ These figures are compared with simulations of the kit's devices:
 - The offset estimate against a 40-sample Monte Carlo of a bare pair with a mirror at the sized areas, with the kit's mismatch (tt_mm), within 25 % (`tests/offset.test`). The tests also hold the process file's Avt to the kit's sw_mm_vth0.
 - The τ-ratio σ against a 40-sample Monte Carlo of the two resistor sets with their switches at the cold corner, within 25 % (`tests/tau.test`). In the run of 2026-12-24 the 40 samples gave 0.212 % against 0.210 % predicted, and 0.171 % against 0.160 % with the switches shorted.
 - The switch on-resistance against a DC run of the gate at tt and at ss, −40 °C and 1.71 V, within 10 % (`tests/switch.test`). The per-finger conductances come from `tclsh tech/characterise/run.tcl`.
-- The predicted cutoff at m = 0.2, 0.5 and 0.8 against a switched transient of the integrator at tt, with the kit's resistors and capacitors, the sized switches, C as plain MiM units and an ideal op-amp, within 3 % (`tests/fc.test`). In the run of 2026-12-24 the transients lay above the model by 3.16 % at m = 0.2 (8.317 against 8.063 MHz), 2.96 % at 0.5 (10.885 against 10.572) and 2.46 % at 0.8 (12.963 against 12.652). The case at m = 0.2 is a listed miss.
+- The predicted cutoff at m = 0.2, 0.5 and 0.8 against a switched transient of the integrator at tt, with the kit's resistors and capacitors, the sized switches, C as plain MiM units and an ideal op-amp, within 3 % (`tests/fc.test`). Each deck runs a 2 MHz and a 20 MHz tone of 50 mV together. In the run of 2026-12-24 the transients lay above the model by 2.36 % at m = 0.2 (8.253 against 8.063 MHz), 2.96 % at 0.5 (10.885 against 10.572) and 2.90 % at 0.8 (13.019 against 12.652). The first runs took each tone in a deck of its own at 10 mV and gave 8.317 MHz (+3.16 %) at m = 0.2, where the 20 MHz gain of a 10 mV tone lies 0.66 % high at a 1 ns step; `studies/fc_method` compares the two methods.
 - The silicon and ngspice columns against switched transients with the trim drawn at its code, at fast with every bit set and m = 0.2 and at cold_high_rc with none set and m = 0.8, within 3 % (`tests/silicon.test`, design review R14). The silicon decks scale every resistor body by the kit's own temperature factor. The transients come from `studies/silicon/run.tcl`, whose record the test reads and holds to the decks of the present sizes. In the study's run of 2026-12-24 the silicon column lay 0.75 % under the transient at fast (7.690 against 7.748 MHz) and 3.07 % under it at cold_high_rc (13.047 against 13.447 MHz, a listed miss), the ngspice column 1.31 % and 2.53 % under. A copy of the process file with the sign of the body's tc1 flipped predicts 6.105 and 17.086 MHz, 27 % and 21 % off, and fails.
 - Both reach rows in the reach study, with ideal switches, the trim as MiM groups and the kit's passives at every corner (`tests/reach.test`, study "Cutoff reach of the trimmed Switched-2R integrator"). With every bit set and m = 0.2 the highest cutoff is 6.532 MHz (slow and fast), and with none set and m = 0.8 the lowest is 15.328 MHz (cold_high_rc), both in the ngspice view.
-- The sine slew need and the output-stage peak against a two-tone transient of the integrator with an ideal op-amp at tt and at the slow corner, within 10 % (`tests/slew.test`). The ideal op-amp has no Cc, so the current is compared with the peak for Cc = 0. Both measures leave out 0.5 ns each side of every clock edge, where the ideal op-amp answers the charge dumped by the x nodes with spikes of up to about 7 mA. In the run of 2026-12-24 the output-stage current lay within 5 % (293.3 against 280.4 µA at tt, 309.2 against 316.0 µA at slow), but the slope of the transient was 15 % above the sizing at tt (32.78 against 28.50 V/µs) and 21 % above it at slow (36.68 against 30.32 V/µs). Both slope cases are listed misses. A guard of 1.5 ns each side gives 31.23 V/µs at tt and one of 2.2 ns gives 30.67, so part of the excess is the edges' tails and part the model.
+- The sine slew need and the output-stage peak against a two-tone transient of the integrator with an ideal op-amp at tt and at the slow corner, within 10 % (`tests/slew.test`). The ideal op-amp has no Cc, so the current is compared with the peak for Cc = 0. Both measures leave out 0.5 ns each side of every clock edge, where the ideal op-amp answers the charge dumped by the x nodes with spikes of up to about 7 mA. The tones are shifted to rise through zero together at 300 ns, and the window runs 150 ns either side of that point, where the largest slope of the beat falls. In the run of 2026-12-24 the output-stage current lay within 5 % (293.3 against 280.4 µA at tt, 309.3 against 316.0 µA at slow), but the slope of the transient was 15 % above the sizing at tt (32.90 against 28.50 V/µs) and 21 % above it at slow (36.58 against 30.32 V/µs). Both slope cases are listed misses. The first runs took a whole 1 µs beat after the settle and gave 32.78 and 36.68 V/µs, and 293.3 and 309.2 µA. Over that window a guard of 1.5 ns each side gave 31.23 V/µs at tt and one of 2.2 ns gave 30.67, so part of the excess is the edges' tails and part the model.

@@ -26,7 +26,7 @@ Run of 2026-12-24 (`tclsh studies/silicon/run.tcl -jobs 8`, 16.9 minutes, the ei
 | cold_high_rc | 0 | 0.8 | ngspice | 0.8004 | 15.294 | 14.917 | +2.53 % |
 | cold_high_rc | 0 | 0.8 | flipped tc1 | 0.8007 | 13.447 | 17.086 | −21.30 % |
 
-Five of the six comparisons hold: both ngspice points, the silicon point at fast, and both flipped predictions, which miss by 27 and 21 %. The silicon point at cold_high_rc lies 3.07 % above the model, 0.07 % past the tolerance, and stays in `tests/misses`. The model lies below every transient, by 0.75 to 3.07 %, as it does at tt (`tests/fc.test`, 2.5 to 3.2 % at m = 0.2 to 0.8). At cold_high_rc the error widens the trim's cover margin, since a part there runs faster than the model says with the smallest C. At fast a part with every bit set would sit 0.75 % above the model's 9.498 MHz at m = 0.5, still under 10 MHz.
+Five of the six comparisons hold: both ngspice points, the silicon point at fast, and both flipped predictions, which miss by 27 and 21 %. The silicon point at cold_high_rc lies 3.07 % above the model, 0.07 % past the tolerance, and stays in `tests/misses`. The model lies below every transient, by 0.75 to 3.07 %, as it does at tt (`tests/fc.test`, 2.4 to 3.0 % at m = 0.2 to 0.8 in its run of 2026-12-24). At cold_high_rc the error widens the trim's cover margin, since a part there runs faster than the model says with the smallest C. At fast a part with every bit set would sit 0.75 % above the model's 9.498 MHz at m = 0.5, still under 10 MHz.
 
 The silicon and ngspice transients differ by the body factor alone: 7.748 against 6.941 MHz at fast (1.116, the model 1.122) and 13.447 against 15.294 MHz at cold_high_rc (0.879, the model 0.875).
 
