@@ -1,0 +1,60 @@
+# Time of each CI step
+
+CI must end within 60 minutes. This note gives the time that each step of `.ci/run` took in one run, so that a new bench or test can be weighed against what is left.
+
+## The run
+
+`.ci/run` on a clean clone of commit 02fbaea, 2026-12-24 from 09:07:15 UTC, with an empty HOME and PYTHON_EXE set to the machine's Python with the klayout module. Each line of output was stamped with the time as it came. The machine has 8 cores, and nothing else of ours ran beside it (load average 2.2 to 2.5). The run passed in 1020 s (17.0 minutes) and ended with SIGNOFF OPEN, as the pending list holds every row not built yet.
+
+| Step | Seconds | Note |
+|---|---|---|
+| System packages (`apt-get update`, `install`) | 5 | everything was already installed |
+| KLayout Python | 0 | PYTHON_EXE loads the module; the venv fallback is not taken |
+| Layouts (Magic: res_seg, mim_unit, pair) | 6 | |
+| Guard rings (`layout/check_guards` on pair) | 0 | within the layout second |
+| Tests (`tests/all.tcl`) | 1004 | per file below |
+| Sign-off (`signoff run signoff/sw2r.toml`) | 5 | DRC, LVS and extraction of three cells; no bench runs yet |
+
+Tests, one file at a time, each running its own ngspice decks in parallel:
+
+| File | Seconds | Decks in parallel |
+|---|---|---|
+| fc.test | 369.1 | 3 |
+| reach.test | 294.2 | 3 |
+| slew.test | 146.8 | 2 |
+| switch.test | 32.7 | |
+| guards.test | 30.5 | |
+| tau.test | 28.7 | 2 |
+| clock_driver.test | 22.2 | |
+| offset.test | 20.5 | |
+| size.test | 14.6 | |
+| opamp.test | 11.8 | |
+| layout.test | 10.3 | |
+| trim.test | 5.7 | |
+| silicon.test | 5.3 | none: it reads the study record |
+| kit.test | 4.0 | |
+| driver.test | 3.7 | |
+| decks.test | 1.4 | all cores |
+| cli.test | 1.1 | |
+| ramp.test | 0.9 | |
+
+Three files, all switched transients of the schematic integrator, take 810 s, 81 % of the tests.
+
+## The fc and slew decks
+
+Before this run, `tests/fc.test` ran a 1 MHz and a 20 MHz tone of 10 mV in decks of their own at each of three duty cycles, and `tests/slew.test` took the largest slope over a whole 1 µs beat of the two tones after a 200 ns settle. Now fc runs both tones in one deck a duty cycle (2 and 20 MHz at 50 mV, 1.15 µs) and slew shifts the tones to rise together at 300 ns and looks 150 ns either side of it (0.45 µs). `studies/fc_method` shows that the new fc decks give the old method's figure within 0.05 % once the old decks' numerical error is taken out, and the slew figures moved by at most 0.4 % (`doc/sizing.md`).
+
+Both versions were timed on this machine on 2026-12-24, fc and slew side by side each time, with `/usr/bin/time`:
+
+| File | Before: wall (s) | Before: CPU (s) | After: wall (s) | After: CPU (s) |
+|---|---|---|---|---|
+| fc.test | 742 | 2186 | 310 | 887 |
+| slew.test | 417 | 800 | 134 | 262 |
+
+The issue that asked for this gave 300 s and 140 s of wall time. Those were measured before the resizing of "Sizing repairs and the C trim", which made the deck larger (the resistor strings grew to 360 segments of 4.07 µm, each a kit subcircuit with a voltage-dependent body), so the before column was run again at the present sizes.
+
+## What the times do not hold
+
+- The time on a 2-core machine. fc.test and reach.test run three decks at a time, so on 2 cores their decks would queue and each file would take up to twice as long.
+- The benches that signoff will run at five corners, the Monte Carlo and the faults: none exists yet.
+- reach.test was not shortened in this issue; it runs the study in `studies/reach`, 5 decks and then 34, three at a time.
