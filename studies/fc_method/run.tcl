@@ -3,24 +3,10 @@
 # tests/fc.test ran before and with the two-tone decks it runs now, and
 # prints each deck's gains and the fitted G and fc. Usage: run.tcl ?-jobs N?
 
+set study fc_method
 set study_dir [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $study_dir]]
-lappend auto_path [file join $root lib]
-package require atisr
+source [file join [file dirname $study_dir] study.tcl]
 source [file join $root tests cases sw2r_fc.tcl]
-
-proc fail {message} {
-    puts stderr "fc_method: $message"
-    exit 1
-}
-
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT must name the folder that holds sky130A"
-}
-set run_root /tmp/fc_method_runs
-if {[info exists env(FC_METHOD_RUNS)]} {
-    set run_root $env(FC_METHOD_RUNS)
-}
 set jobs 3
 if {[llength $argv] == 2 && [lindex $argv 0] eq "-jobs"} {
     set jobs [lindex $argv 1]

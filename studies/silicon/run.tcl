@@ -3,26 +3,12 @@
 # R14) and writes studies/silicon/record.tcl, which tests/silicon.test
 # holds the sizing to. Usage: run.tcl ?-sizes SIZES? ?-jobs N?
 
+set study silicon
 set study_dir [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $study_dir]]
-lappend auto_path [file join $root lib]
-package require atisr
+source [file join [file dirname $study_dir] study.tcl]
 source [file join $root tests cases sw2r_fc.tcl]
 source [file join $root tests cases sw2r_twotone.tcl]
 source [file join $root tests cases sw2r_silicon.tcl]
-
-proc fail {message} {
-    puts stderr "silicon: $message"
-    exit 1
-}
-
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT must name the folder that holds sky130A"
-}
-set run_root /tmp/silicon_runs
-if {[info exists env(SILICON_RUNS)]} {
-    set run_root $env(SILICON_RUNS)
-}
 set record_path [file join $study_dir record.tcl]
 set design_path [file join $root designs sw2r.tcl]
 

@@ -35,3 +35,11 @@ The case fc-tt-20 was a listed miss at +3.16 %. With the two-tone deck it passes
 
 - The same comparison at m = 0.5 and 0.8
 - A 2 MHz and 20 MHz pair at the fine step
+
+## Reproducing
+
+```
+PDK_ROOT=/opt/pdk tclsh studies/fc_method/run.tcl -jobs 8
+```
+
+It runs the nine decks `-jobs` at a time (3 unless given) under `/tmp/fc_method_runs` (set `FC_METHOD_RUNS` to move them) and prints a line as each deck ends. `studies/study.tcl` holds the start that this study and `studies/silicon` share. Both studies were run again on 2026-12-24 after that file was split out: this one printed the table above unchanged, and the silicon study wrote its `record.tcl` again byte for byte.
