@@ -7,18 +7,35 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/sw2r.toml", "rb"))["library"]["cells"])')
 GUARDED := $(shell awk 'NF && $$1 !~ /^#/ { print $$1 }' layout/guards)
+LIBRARY := $(wildcard lib/atisr/*.tcl)
+DESIGN = designs/sw2r.tcl
+SIZES = build/sw2r/sizes.tcl
+LAYOUT = build/sw2r/layout.tcl
+SCHEMATICS = $(CELLS:%=build/cells/%.spice) \
+  $(shell python3 -c 'import tomllib; print(*("build/cells/%s.spice" % c["name"] for c in tomllib.load(open("signoff/sw2r.toml", "rb")).get("cell", [])))')
+BENCHES := $(shell python3 -c 'import tomllib; print(*(b["deck"] for b in tomllib.load(open("signoff/sw2r.toml", "rb")).get("bench", [])))')
 
 .PHONY: all layout guards test check doc clean
 
 all: layout
 
+# SIZES
+$(SIZES): $(DESIGN) tech/sky130.tcl $(LIBRARY)
+	@mkdir -p build
+	bin/atisr size $(DESIGN) -o $@ >build/sw2r.size.log 2>&1 \
+	  || { cat build/sw2r.size.log; exit 1; }
+
+# SCHEMATICS AND LAYOUT PARAMETERS
+$(LAYOUT) $(SCHEMATICS) $(BENCHES) &: $(SIZES) $(LIBRARY)
+	bin/atisr emit $(DESIGN)
+
 # LAYOUT
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) $(SCHEMATICS) $(BENCHES)
 	@test -n "$(CELLS)" || { echo "make: no cells read from signoff/sw2r.toml"; exit 1; }
 
-build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/build.tcl tech/sky130.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/build.tcl tech/sky130.tcl $(LAYOUT)
 	@mkdir -p build
-	ATISR_CELL=$* $(MAGIC) layout/build.tcl </dev/null >build/$*.layout.log 2>&1 \
+	ATISR_CELL=$* ATISR_LAYOUT=$(LAYOUT) $(MAGIC) layout/build.tcl </dev/null >build/$*.layout.log 2>&1 \
 	  || { cat build/$*.layout.log; exit 1; }
 
 # GUARD RINGS

@@ -45,16 +45,38 @@ dict set design switch_p_fraction 0.25  ;# pfet over nfet width
 dict set design ratio_max        4.0    ;# largest R2/R1 considered
 
 # OP-AMP
-# Cc is a budget for the phase margin, and the bias, class-AB control and
-# output quiescent currents are budgets until the op-amp is drawn.
+# Cc is a budget for the phase margin. Currents are whole units of iref.
 dict set design cc_farads             1e-12
 dict set design offset_3sigma_mv      3.0    ;# by design, row limit 5
+dict set design pair_length_um        1.0    ;# at most 1.0 for the tail's headroom when cold
+dict set design pair_fingers          4      ;# a device, in ABBA order
 dict set design mirror_gm_ratio       1.0    ;# at most, as the mirror runs at low overdrive
 dict set design class_ab_margin       1.5
-dict set design bias_amps             40e-6
-dict set design class_ab_amps         80e-6
-dict set design output_quiescent_amps 200e-6
+dict set design iref_amps             10e-6
+dict set design output_quiescent_amps 300e-6
+dict set design nulling_segments      3      ;# in series, in each of the strings below
+dict set design nulling_strings       2
+dict set design float_units           1      ;# each floating device, the top and bottom sources carry twice
 dict set design phase_logic_amps      20e-6  ;# NAND gates and delay chain, buffers apart
+
+# The mirror's output side sits at the lvt driver's Vsg (0.3 to 0.7 V) and
+# its diode side at its own (1.1 to 1.3 V), which leaves about 1.5 uA of
+# systematic error at the output node. The top source is drawn wider by
+# this ratio to take it up.
+dict set design top_source_ratio      1.06
+
+# Drivers give their width a unit of quiescent current, and their
+# replicas in the class-AB stacks carry one unit.
+dict set design opamp_devices {
+    unit_n   {device nfet_01v8     w 20 l 2}
+    unit_p   {device pfet_01v8     w 20 l 4}
+    mirror   {device pfet_01v8          l 2   fingers 4}
+    cascode  {device nfet_01v8_lvt w 20 l 0.3 fingers 10}
+    float_p  {device pfet_01v8_lvt w 20 l 0.5}
+    float_n  {device nfet_01v8_lvt w 8  l 0.5}
+    driver_p {device pfet_01v8_lvt w 5   l 0.42 fingers 10}
+    driver_n {device nfet_01v8     w 2   l 0.25 fingers 10}
+}
 
 # CORNERS
 dict set design corners {

@@ -32,7 +32,10 @@ exist in the project yet. Those items stand in ``signoff/pending``.
        open set included.
      - ``opamp-peak-worst``, ``opamp-peak-order`` and the peak against a
        two-tone transient of the schematic integrator with an ideal op-amp
-       (``tests/slew.test``); spec:im3 at slow is not built yet
+       (``tests/slew.test``); the drawn op-amp's schematic sourcing and
+       sinking 1.5 times the peak at the slow corner, 0.25 V from either
+       rail, within 10 mV (``opamp-peak-source``, ``opamp-peak-sink`` in
+       ``tests/opamp_bench.test``); spec:im3 at slow is not built yet
    * - R2
      - With G = 1 the output peak at the slow corner (fc 15.6 MHz) is
        0.75 V, which leaves 0.10 V to each rail where an output device
@@ -74,8 +77,13 @@ exist in the project yet. Those items stand in ``signoff/pending``.
      - The mirror meets its offset share by area, about 160 µm² per
        device at a gm ratio near 1.
      - ``opamp-offset-hand`` and the 40-sample Monte Carlo at the sized
-       areas (``tests/offset.test``); spec:offset and spec:im3 at every
-       corner are not built yet
+       areas (``tests/offset.test``); spec:offset/schematic at its four
+       corners in ``signoff run`` (3.67 mV at worst, at cold, in the run
+       of 2026-12-24 recorded in ``doc/opamp.md``) and
+       ``offset-opamp-pelgrom``; the drivers are low-threshold devices that
+       do not share the mirror's Vsg, and ``opamp-peak-source`` holds the
+       positive peak at the slow corner; spec:im3 at every corner is not
+       built yet
    * - R6
      - A 20/40 µm transmission gate at vcm measures 329 Ω at tt but
        2.1 kΩ at ss, −40 °C and 1.71 V. Sized at tt, the span at that
@@ -166,7 +174,8 @@ exist in the project yet. Those items stand in ``signoff/pending``.
        µm needs 1.23 V at tt). The op-amp's drawing must hold the mirror's
        Vsg under the supply less the pair's headroom at the cold corner.
      - the op-amp device characterisation (``tech/characterise/opamp``);
-       the op-amp bench is not built yet
+       spec:dc_gain/schematic and spec:offset/schematic at their corners
+       with the 137 µm² mirror drawn 2 µm long (``doc/opamp.md``)
    * - R13
      - The τ-ratio budget counted only the resistors. At the cold corner
        the switch nfet sits below threshold at vcm, and a mismatch run of
@@ -240,5 +249,7 @@ exist in the project yet. Those items stand in ``signoff/pending``.
        shorting gate is minimum size, and the vg capacitance of each code
        (2.3 fF/µm on, 0.7 fF/µm off) enters the cutoff model.
      - ``trim-join-hand`` and ``trim-vg-hand``; the joining and shorting
-       gates are drawn in the silicon column's transients; spec:phase_margin
-       with every bit set is not built yet
+       gates are drawn in the silicon column's transients; spec:phase_margin/schematic
+       with every bit set, in each switch state (``opamp_ac``, least
+       margin 49.0 degrees at cold_high_rc in the run recorded in
+       ``doc/opamp.md``)

@@ -56,19 +56,26 @@ namespace eval draw {
     }
 
     # CELL PARAMETERS
-    proc options {defaults given} {
+    # Every size comes from the layout parameters, so each name must be
+    # given and none has a default.
+    proc options {names given} {
         if {[catch {dict size $given}]} {
             error "draw: parameters \"$given\" are not a list of names and values"
         }
         dict for {key value} $given {
-            if {![dict exists $defaults $key]} {
-                error "draw: unknown parameter $key (known: [dict keys $defaults])"
+            if {$key ni $names} {
+                error "draw: unknown parameter $key (known: $names)"
             }
             if {![string is double -strict $value]} {
                 error "draw: parameter $key = \"$value\" is not a number"
             }
         }
-        return [dict merge $defaults $given]
+        foreach name $names {
+            if {![dict exists $given $name]} {
+                error "draw: no parameter $name given (needs: $names)"
+            }
+        }
+        return $given
     }
 
     proc rect {layer x0 y0 x1 y1} {
@@ -290,7 +297,8 @@ namespace eval draw {
     }
 
     # RES_XHIGH_PO SEGMENT
-    # The body runs along y from x0 y0, and the lower terminal comes first.
+    # The body runs along y from x0 y0. Returns the lower terminal, the
+    # upper one and the outline of the segment.
     proc xpo_segment {x0 y0 width length} {
         set widths [rule xpo_widths]
         if {[lsearch -real $widths $width] < 0} {
@@ -316,7 +324,7 @@ namespace eval draw {
             lappend terminals [mcon_row [expr {$x0 + $edge}] [expr {$base + $edge}] \
                 [expr {$x1 - $edge}] [expr {$base + $head - $edge}]]
         }
-        return $terminals
+        return [list {*}$terminals [list $x0 $y0 $x1 [expr {$top + $head}]]]
     }
 
     # MIM UNIT

@@ -1,5 +1,5 @@
 proc draw_pair {given} {
-    set params [draw::options {width 10.0 length 1.0 fingers 4} $given]
+    set params [draw::options {width length fingers} $given]
     dict with params {}
     if {$fingers < 4 || $fingers % 4 != 0 || $fingers != int($fingers)} {
         error "draw: pair fingers $fingers is not a multiple of 4"

@@ -41,9 +41,9 @@ test res_seg-builds {res_seg draws and writes its GDS} -body {
     build_cell res_seg
 } -result {0 {} 1}
 
-test res_seg-ports {res_seg labels r0 and r1} -body {
+test res_seg-ports {res_seg labels r0 and r1, and b on the substrate} -body {
     mag_labels res_seg
-} -result {r0 r1}
+} -result {b r0 r1}
 
 test res_seg-length {res_seg takes another length} -body {
     build_cell res_seg {length 20.5}
@@ -158,5 +158,24 @@ test mim_unit-small {a plate side under 1 um stops the build} -body {
 test cell-missing {a cell with no drawing script stops the build} -body {
     build_cell nocell
 } -match glob -result {1 {*no drawing script for cell nocell*} 0}
+
+# LAYOUT PARAMETERS FILE
+test layout-file-missing {a layout parameters file that does not exist stops the build} -body {
+    build_cell res_seg {} [file join [makeDirectory scratch_params] none.tcl]
+} -match glob -result {1 {*cannot read the layout parameters *none.tcl*} 0}
+
+test layout-file-garbled {a layout parameters file that sets no dict stops the build} -body {
+    build_cell res_seg {} [makeFile {set layout "res_seg \{width"} garbled.tcl [makeDirectory scratch_params]]
+} -match glob -result {1 {*garbled.tcl set no dict layout*} 0}
+
+test layout-cell-missing {a layout parameters file with no entry for the cell stops the build} -body {
+    build_cell res_seg {} [makeFile {set layout {mim_unit {width 6.59 length 6.59}}} other.tcl [makeDirectory scratch_params]]
+} -match glob -result {1 {*have no entry for res_seg*} 0}
+
+test layout-size-missing {a cell entry without one of its sizes stops the build and takes no default} -body {
+    set path [makeFile {set layout {res_seg {width 5.73} mim_unit {length 6.59} pair {width 11.27 length 1}}} \
+        short.tcl [makeDirectory scratch_params]]
+    list [build_cell res_seg {} $path] [build_cell mim_unit {} $path] [build_cell pair {} $path]
+} -match glob -result {{1 {*no parameter length given*} 0} {1 {*no parameter width given*} 0} {1 {*no parameter fingers given*} 0}}
 
 cleanupTests

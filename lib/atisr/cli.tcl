@@ -13,6 +13,8 @@ namespace eval atisr::cli {
   atisr deck run DIR}
         size {
   atisr size DESIGN [-o SIZES]}
+        emit {
+  atisr emit DESIGN [-o DIR]}
     }
 
     proc usage {{command {}}} {
@@ -226,11 +228,8 @@ namespace eval atisr::cli {
         }
     }
 
-    # SIZING
-    # Everything is read and sized before anything is written, so a bad
-    # input leaves no file behind.
-    proc size {arguments} {
-        set output ""
+    # One design file and an optional -o
+    proc design_and_output {command arguments output} {
         set rest {}
         while {[llength $arguments] > 0} {
             set arguments [lassign $arguments word]
@@ -246,9 +245,16 @@ namespace eval atisr::cli {
             }
         }
         if {[llength $rest] != 1} {
-            error "atisr: size takes one design file"
+            error "atisr: $command takes one design file"
         }
-        set path [lindex $rest 0]
+        return [list [lindex $rest 0] $output]
+    }
+
+    # SIZING
+    # Everything is read and sized before anything is written, so a bad
+    # input leaves no file behind.
+    proc size {arguments} {
+        lassign [design_and_output size $arguments ""] path output
         set design [atisr::size::load_design $path]
         set tech [atisr::size::load_tech $atisr::size::root [dict get $design kit]]
         set result [atisr::size::run $design $tech]
@@ -258,6 +264,14 @@ namespace eval atisr::cli {
         puts [atisr::size::text $result $design]
         atisr::size::write $result $output $path
         puts "\nwrote $output"
+    }
+
+    # VIEWS FROM THE SIZES
+    proc emit {arguments} {
+        lassign [design_and_output emit $arguments build] path folder
+        foreach written [atisr::emit::run $path $folder] {
+            puts "wrote $written"
+        }
     }
 
     proc main {arguments} {
@@ -274,6 +288,7 @@ namespace eval atisr::cli {
                 table1 {table1 $arguments}
                 deck {deck $arguments}
                 size {size $arguments}
+                emit {emit $arguments}
                 help - -h - --help {puts [usage]}
                 --version {puts "atisr [package present atisr]"}
                 default {error "atisr: unknown command \"$command\"\n[usage]"}

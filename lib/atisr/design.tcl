@@ -9,8 +9,9 @@ namespace eval atisr::size {
         gbw_hz vg_farads gap_s c_farads switch_length_um
         switch_share switch_step_um switch_p_fraction tau_switch_fraction ratio_max
         corners crossings trim_bits trim_step_max trim_zero_hz
-        cc_farads offset_3sigma_mv mirror_gm_ratio class_ab_margin bias_amps
-        class_ab_amps output_quiescent_amps phase_logic_amps
+        cc_farads offset_3sigma_mv mirror_gm_ratio class_ab_margin iref_amps
+        output_quiescent_amps phase_logic_amps top_source_ratio nulling_segments
+        nulling_strings float_units opamp_devices pair_length_um pair_fingers
     }
     variable corner_keys {process vdd temp res cap}
 
@@ -47,8 +48,9 @@ namespace eval atisr::size {
                 gain_min load_ohms load_farads tau_sigma gbw_hz vg_farads c_farads
                 switch_length_um switch_share switch_step_um ratio_max
                 trim_bits trim_zero_hz
-                cc_farads offset_3sigma_mv mirror_gm_ratio class_ab_margin bias_amps
-                class_ab_amps output_quiescent_amps phase_logic_amps} {
+                cc_farads offset_3sigma_mv mirror_gm_ratio class_ab_margin iref_amps
+                output_quiescent_amps phase_logic_amps top_source_ratio nulling_segments
+                nulling_strings float_units pair_length_um pair_fingers} {
             atisr::ramp::check $key [dict get $design $key]
         }
         foreach key {switch_p_fraction tau_switch_fraction trim_step_max} {
@@ -57,6 +59,26 @@ namespace eval atisr::size {
         set bits [dict get $design trim_bits]
         if {$bits != round($bits) || $bits > 8} {
             error "atisr: trim_bits = $bits must be a whole number from 1 to 8"
+        }
+        set fingers [dict get $design pair_fingers]
+        if {$fingers != round($fingers)} {
+            error "atisr: pair_fingers = $fingers must be a whole number"
+        }
+        foreach key {nulling_segments nulling_strings float_units} {
+            set count [dict get $design $key]
+            if {$count != round($count)} {
+                error "atisr: $key = $count must be a whole number"
+            }
+        }
+        dict for {group values} [dict get $design opamp_devices] {
+            if {[catch {dict size $values}] || ![dict exists $values device] || ![dict exists $values l]} {
+                error "atisr: opamp_devices $group needs a device and an l"
+            }
+            foreach key {w l fingers} {
+                if {[dict exists $values $key]} {
+                    atisr::ramp::check "opamp_devices $group $key" [dict get $values $key]
+                }
+            }
         }
         lassign [dict get $design duty_range] low high
         atisr::ramp::check "duty range low end" $low 0 1

@@ -94,6 +94,68 @@ namespace eval atisr::size {
                            + ($ratio * [dict get $avt pfet_01v8]) ** 2 / $mirror_area)}]
     }
 
+    # OP-AMP DEVICES
+    # Currents are whole units of iref. Each group is {device w l fingers},
+    # w a finger, and a group of unit devices carries its count.
+    proc round_up {value step} {
+        return [expr {ceil($value / $step - 1e-9) * $step}]
+    }
+
+    proc opamp_devices {design tech tail pair_area mirror_area} {
+        set unit [dict get $design iref_amps]
+        set given [dict get $design opamp_devices]
+        foreach name {unit_n unit_p mirror cascode float_p float_n driver_p driver_n} {
+            if {![dict exists $given $name]} {
+                error "atisr: the design's opamp_devices has no $name"
+            }
+        }
+        set minimum [dict get $tech minimum]
+        set devices [dict create]
+
+        # INPUT PAIR AND MIRROR
+        set length [dict get $design pair_length_um]
+        set fingers [dict get $design pair_fingers]
+        dict set devices pair [dict create device nfet_01v8 \
+            w [format %.2f [round_up [expr {$pair_area / $length / $fingers}] 0.01]] l $length fingers $fingers]
+        set mirror [dict get $given mirror]
+        set length [dict get $mirror l]
+        set fingers [dict get $mirror fingers]
+        dict set devices mirror [dict create device [dict get $mirror device] \
+            w [format %.2f [round_up [expr {$mirror_area / $length / $fingers}] 0.01]] l $length fingers $fingers]
+        dict set devices cascode [dict get $given cascode]
+
+        # CURRENT SOURCES
+        set tail_units [expr {max(1, round($tail / $unit))}]
+        set quiescent [expr {max(1, round([dict get $design output_quiescent_amps] / $unit))}]
+        dict set devices unit_n [dict merge [dict get $given unit_n] {fingers 1}]
+        dict set devices unit_p [dict merge [dict get $given unit_p] {fingers 1}]
+        dict set devices top [dict merge [dict get $given unit_p] [list fingers 1 \
+            w [format %.2f [expr {[dict get $given unit_p w] * [dict get $design top_source_ratio]}]]]]
+        set floating [dict get $design float_units]
+        dict set devices counts [dict create tail $tail_units bottom [expr {2 * $floating}] \
+            top [expr {2 * $floating}] sink 1 source 1 reference 1 floating $floating]
+
+        # CLASS-AB CONTROL AND OUTPUT
+        # The replicas carry one unit and the drivers the quiescent count.
+        foreach name {float_p float_n} {
+            dict set devices $name [dict merge [dict get $given $name] {fingers 1}]
+        }
+        foreach name {driver_p driver_n} {
+            set driver [dict get $given $name]
+            set fingers [dict get $driver fingers]
+            set width [expr {[dict get $driver w] * $quiescent / $fingers}]
+            if {$width < [dict get $minimum w]} {
+                error "atisr: the $name fingers would be [format %.3f $width] um wide"
+            }
+            dict set devices $name [dict merge $driver [list w [format %.2f [round_up $width 0.01]]]]
+            dict set devices ${name}_replica [dict merge $driver [list fingers 1 w [dict get $driver w]]]
+        }
+        dict set devices quiescent_units $quiescent
+        dict set devices iref_amps $unit
+
+        return $devices
+    }
+
     # OP-AMP
     proc opamp {design tech result ngspice silicon} {
         set G [dict get $result G]
@@ -149,9 +211,24 @@ namespace eval atisr::size {
         set mirror_area [expr {2 * ($ratio * [dict get $avt pfet_01v8]) ** 2 / $sigma ** 2}]
         set offset [expr {3 * [offset_sigma $avt $pair_area $mirror_area $ratio]}]
 
+        # DEVICES AND COMPENSATION
+        set devices [opamp_devices $design $tech $tail $pair_area $mirror_area]
+        set side [dict get $result C side_um]
+        set unit_farads [expr {[dict get $tech cap_mim_m3_1 f_per_um2 nom]
+                               * ($side + [dict get $tech cap_mim_m3_1 side_add nom]) ** 2}]
+        dict set devices cc_units [expr {max(1, round($cc / $unit_farads))}]
+        dict set devices nulling_segments [dict get $design nulling_segments]
+        dict set devices nulling_strings [dict get $design nulling_strings]
+        set counts [dict get $devices counts]
+        set branches [expr {1 + [dict get $counts tail] + [dict get $counts reference]
+                            + [dict get $counts top] * [dict get $design top_source_ratio]
+                            + [dict get $counts sink] + [dict get $counts source]
+                            + [dict get $devices quiescent_units]}]
+        set opamp_amps [expr {$branches * [dict get $design iref_amps]}]
+
         # SUPPLY CURRENT
         # Each of the two switch gates is charged once a period through its
-        # driver chain.
+        # driver chain. The op-amp's branches include iref itself.
         set gates [expr {[dict get $result switch wn] * [dict get $result switch l]
                          * [dict get $process cgg_f_per_um2 nfet_01v8]
                          + [dict get $result switch wp] * [dict get $result switch l]
@@ -161,8 +238,7 @@ namespace eval atisr::size {
             set factor [dict get $tech clock_driver charge_factor [condition $tech $corner]]
             set clock [expr {$factor * 2 * $gates * [dict get $corner vdd] * [dict get $design clock_hz]
                              + [dict get $design phase_logic_amps]}]
-            dict set supplies $name [expr {[dict get $design bias_amps] + $tail
-                + [dict get $design class_ab_amps] + [dict get $design output_quiescent_amps] + $clock}]
+            dict set supplies $name [expr {$opamp_amps + $clock}]
         }
 
         dict set result opamp [dict create \
@@ -173,6 +249,7 @@ namespace eval atisr::size {
             output_peak_amps [dict get $peaks $peak_corner] output_peak_corner $peak_corner \
             class_ab_peak_amps [expr {[dict get $design class_ab_margin] * [dict get $peaks $peak_corner]}] \
             pair_area_um2 $pair_area mirror_area_um2 $mirror_area offset_3sigma_mv $offset \
+            opamp_amps $opamp_amps devices $devices \
             supply_amps $supplies supply_corner [worst $supplies max] \
             needs $needs peaks $peaks]
         return $result

@@ -9,6 +9,9 @@ package ifneeded atisr 0.1 [list apply {{dir} {
     source [file join $dir opamp.tcl]
     source [file join $dir report.tcl]
     source [file join $dir trim.tcl]
+    source [file join $dir emit.tcl]
+    source [file join $dir emit_opamp.tcl]
+    source [file join $dir benches.tcl]
     source [file join $dir cli.tcl]
     package provide atisr 0.1
 }} $dir]

@@ -168,17 +168,9 @@ namespace eval sw2r_fc {
         }
         dict for {name pins} $ends {
             lassign $pins from to
-            set series [dict get $sizes resistors $name series]
-            set parallel [dict get $sizes resistors $name parallel]
-            set label [string tolower $name]
-            for {set string 1} {$string <= $parallel} {incr string} {
-                set node $from
-                for {set segment 1} {$segment <= $series} {incr segment} {
-                    set next [expr {$segment == $series ? $to : "${label}_${string}_$segment"}]
-                    lappend lines "x${label}_${string}_$segment $node $next 0 sky130_fd_pr__res_xhigh_po_5p73 l=$length"
-                    set node $next
-                }
-            }
+            lappend lines {*}[atisr::emit::string_lines [string tolower $name] $from $to \
+                [dict get $sizes resistors $name series] [dict get $sizes resistors $name parallel] \
+                "sky130_fd_pr__res_xhigh_po_5p73 l=$length"]
         }
 
         lappend lines "" "* SWITCHES"

@@ -2,7 +2,7 @@
 
 Atisr sizes switched-resistor lossy integrators whose time constant is set by the duty cycle of a clock. We prove it on a single-ended Switched-2R integrator on SKY130, drawn by our own Magic Tcl and signed off with `signoff`.
 
-The ramp engine is coded and its ideal-switch decks match the paper's simulations. The tool sizes the integrator's gain, resistors, switches, C and its 4-bit trim over five corners and the crossings of the ranges, and the op-amp's slew need, tail, output-stage current, matching areas and supply. The resistor segment, the MiM unit and the guarded input pair are drawn and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The netlists and benches, the op-amp, the switches, the trim, the phase generator and the integrator itself are not built yet, and every open item stands in `signoff/pending`.
+The ramp engine is coded and its ideal-switch decks match the paper's simulations. The tool sizes the integrator's gain, resistors, switches, C and its 4-bit trim over five corners and the crossings of the ranges, and the op-amp's slew need, tail, output-stage current, matching areas and supply. The resistor segment, the MiM unit and the guarded input pair are drawn at the sizes that the tool gives, with schematics that it writes from the same sizes, and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The tool also writes the op-amp's schematic and its two benches (`opamp_ac` and `offset`), and the op-amp meets its DC gain, phase margin and offset rows on the schematic at their corners (`doc/opamp.md`). The op-amp's layout, the switches, the trim, the phase generator, the integrator and its benches are not built yet, and every open item stands in `signoff/pending`.
 
 ## Commands
 
@@ -10,7 +10,7 @@ On a fresh machine, from the project's root:
 
 | Command | Does |
 |---|---|
-| `make layout` | draws every cell with Magic and writes `build/mag/CELL.mag` and `build/gds/CELL.gds` |
+| `make layout` | sizes the design (`atisr size`), writes the schematics and the layout parameters from the sizes (`atisr emit`), and then draws every cell with Magic into `build/mag/CELL.mag` and `build/gds/CELL.gds` |
 | `make check` | builds every layout, checks the guard rings, runs the tests, prints `signoff/pending` and runs `signoff run signoff/sw2r.toml` |
 
 `make doc` draws the slopes of the ramp analysis against m and T as `build/doc/figure6.svg`. `make test` runs the tests alone, prints a line as each test file ends (cases, failures, seconds) and ends with the line `N passed, N failed`. A case that fails today and stays in is listed in `tests/misses` with its reason, and does not fail the run. A test file that stops early, or that runs fewer cases than `tests/counts` gives for it, fails the run. When cases are added, the run prints the new counts and writes them to `build/tests.counts`, which is copied over `tests/counts`. CI runs `.ci/run`, which installs what the build uses and then runs `make check`; `doc/ci.md` gives the time each step took in a recorded run.
@@ -27,6 +27,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `bin/atisr deck table1 DIR` | writes the ideal-switch ngspice decks of the Table I conditions into DIR |
 | `bin/atisr deck run DIR` | runs those decks and prints their slopes against the engine, and fails naming each slope that lies more than 0.1 % from it |
 | `bin/atisr size DESIGN [-o SIZES]` | sizes G, the resistor sets, C, its trim and the switches, prints the predicted cutoff and span at every corner with the terms of the cutoff, the trim table, each corner's code and the op-amp's currents, and writes `build/NAME/sizes.tcl` |
+| `bin/atisr emit DESIGN [-o DIR]` | reads `DIR/NAME/sizes.tcl` (DIR is `build` by default) and writes from it the schematics `DIR/cells/CELL.spice` (the leaf cells and the op-amp), the benches `DIR/benches/BENCH.sp` and the drawing sizes of every cell, `DIR/NAME/layout.tcl`. A missing or unreadable sizes file, or one written from another design, stops it before it writes anything |
 | `bin/atisr [CMD] --help`, `bin/atisr --version` | the usage of every command or of one, and the version |
 
 Values take SPICE suffixes (`10n`, `3p`, `2.5k`). A value that is not finite or that underflows (`1e400`, `1e-400`) stops the command with its name. The analysis and its findings on the paper's printed forms are in `doc/ramp_analysis.md`, and the sizing in `doc/sizing.md`.
@@ -53,12 +54,12 @@ The process kit is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
 | Path | Contents |
 |---|---|
-| `layout/` | drawing procedures (`draw.tcl`), one drawing script a cell, `build.tcl` (which Magic runs), and the guard-ring check with its list of guarded cells (`check_guards`, `guards`) |
-| `bin/atisr`, `lib/atisr/` | the command and its Tcl package (ramp engine, decks, ngspice runner and kit header, and the sizing in its design, device, cutoff, loop, op-amp and report files) |
+| `layout/` | drawing procedures (`draw.tcl`), one drawing script a cell, `build.tcl` (which Magic runs with the sizes of `build/sw2r/layout.tcl`, or of the file that `ATISR_LAYOUT` names), and the guard-ring check with its list of guarded cells (`check_guards`, `guards`) |
+| `bin/atisr`, `lib/atisr/` | the command and its Tcl package (ramp engine, decks, ngspice runner and kit header, the sizing in its design, device, cutoff, loop, op-amp and report files, and the writers of the schematics, benches and layout parameters in `emit.tcl`, `emit_opamp.tcl` and `benches.tcl`) |
 | `designs/sw2r.tcl` | the proof block's design inputs |
 | `tech/sky130.tcl`, `tech/characterise/` | the process numbers that the sizing uses, each cited to the kit's model files, and the runs that measure the switch devices |
-| `cells/` | schematics of the cells as SPICE (hand-written for the leaf cells) |
+| `cells/`, `benches/` | committed copies of the schematics and benches that `atisr emit` writes to `build/cells/` and `build/benches/`, copied over after `make layout` and compared with the built ones by the sign-off |
 | `signoff/` | `sw2r.toml`, the locked `sw2r.limits.toml` and the pending list |
 | `tests/` | tcltest suites with their shared `preamble.tcl`, `cases/`, `fixtures/`, `misses` and `counts` |
 | `studies/` | runs made once outside CI, with their decks and notes |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes (among them `opamp.md`, the op-amp and its benches) and the design review |

@@ -1,6 +1,6 @@
 # Sizing of the Switched-2R integrator
 
-`bin/atisr size designs/sw2r.tcl` sizes the gain, the resistor sets, C, the switches and the op-amp's currents and matching areas of the proof block from the design inputs and the process numbers in `tech/sky130.tcl`, prints a table and writes `build/sw2r/sizes.tcl` (or the path given with `-o`). The op-amp and the phase generator are not drawn yet, so the op-amp's gain-bandwidth and Cc, the non-overlap gap, the virtual-ground capacitance and the bias currents are budgets in the design file.
+`bin/atisr size designs/sw2r.tcl` sizes the gain, the resistor sets, C, the switches and the op-amp's currents and matching areas of the proof block from the design inputs and the process numbers in `tech/sky130.tcl`, prints a table and writes `build/sw2r/sizes.tcl` (or the path given with `-o`). The phase generator is not drawn yet and the op-amp exists as a schematic only, so the op-amp's gain-bandwidth and Cc, the non-overlap gap and the virtual-ground capacitance are budgets in the design file. The op-amp's devices follow from the sizing and are described in `doc/opamp.md`.
 
 ## Cutoff model
 
@@ -105,7 +105,7 @@ The op-amp is sized from the slopes of the ramp analysis and from the cutoff mod
 - The tail and Cc give the gain-bandwidth, gm1 = 2π·GBW·Cc, with the pair's gm/Id at half the tail from the kit's table. Cc is a budget for the phase margin. The slew rate is the tail over Cc, and a tail whose slew rate falls short of the sine need is flagged.
 - The output-stage peak is the largest current over 1 µs of the two tones, counting the closed set's feedback resistor, the open set's path from vout to vin, the load, and C, Cc and the load capacitor at the output slope times the slope factor. The class-AB stage must deliver 1.5 times it.
 - The pair and the mirror take half the offset variance each, so each area is 2·Avt²/σ² with σ a third of the 3σ target and the mirror's share referred through its gm ratio (taken as 1, since the mirror runs at low overdrive). Avt is that of a pair, √2 times the kit's per-device sw_mm_vth0.
-- The supply estimate adds the bias, tail, class-AB control and output quiescent currents, a budget of 20 µA for the phase generator's logic, and the clock drivers' charge into the two switch gates once a period. That charge is the gates' W·L·cgg·vdd times a factor measured on tapered inverter chains of our own into the kit's switch devices (1.14 to 1.28 over the conditions, `tech/characterise/driver.md`). The real gate takes only 0.54 to 0.60 of the cgg charge at this bias, and the chain's own stages add the rest.
+- The supply estimate adds the op-amp's branches as its schematic draws them, each a whole number of iref units (iref itself, the tail, the pfet reference, the top sources, the two stacks and the drivers' quiescent current), a budget of 20 µA for the phase generator's logic, and the clock drivers' charge into the two switch gates once a period. That charge is the gates' W·L·cgg·vdd times a factor measured on tapered inverter chains of our own into the kit's switch devices (1.14 to 1.28 over the conditions, `tech/characterise/driver.md`). The real gate takes only 0.54 to 0.60 of the cgg charge at this bias, and the chain's own stages add the rest.
 
 From `bin/atisr size designs/sw2r.tcl`:
 
@@ -116,7 +116,8 @@ From `bin/atisr size designs/sw2r.tcl`:
 | tail, Cc | 108.8 µA, 1.0 pF (gm1 0.880 mS), slew rate 108.8 V/µs |
 | output-stage peak | 366 µA (fast corner, silicon model), class-AB stage 549 µA |
 | input pair, mirror | 45.0 µm² and 137.2 µm² a device, 3σ offset 3.0 mV by design |
-| supply estimate | 659 µA at tt, 649 µA at slow, 640 µA at cold and cold_high_rc, 686 µA at fast (limit 1 mA) |
+| op-amp branches | 471 µA (47.1 units of 10 µA) |
+| supply estimate | 702 µA at tt, 691 µA at slow, 682 µA at cold and cold_high_rc, 728 µA at fast (limit 1 mA) |
 
 Note that a pfet_01v8 mirror of this area must be drawn wide and short (for example L = 2 µm), because the device's threshold is near 1.05 V and a 20/6 µm mirror needs 1.79 V of Vsg at 60 µA (the op-amp device characterisation, `tclsh tech/characterise/opamp/run.tcl`).
 

@@ -1,0 +1,62 @@
+# Op-amp of the Switched-2R integrator
+
+The op-amp is a two-stage Miller amplifier with a class-AB output. `atisr emit` writes its schematic, `build/cells/opamp.spice`, from the sizes of `atisr size`, and a copy is committed as `cells/opamp.spice`. It is not drawn yet, so its rows are held on the schematic alone.
+
+| Port | Direction | Description |
+|---|---|---|
+| inp | input | non-inverting input, held at vcm by the integrator |
+| inn | input | inverting input (vg) |
+| out | output | output |
+| iref | input | 10 µA pushed into the block |
+| vdd, vss | supply | |
+
+## Circuit
+
+| Sub-block | Contents |
+|---|---|
+| `opamp_bias` | the iref diode and the nfet units that it mirrors (tail, bottom sources, stack sink), a pfet reference and the pfet units (top sources, stack source) |
+| `pair` | the NMOS input pair of its own cell, 45 µm² a device at L = 1 µm |
+| `opamp_cascode` | nfet_01v8_lvt cascodes on both pair drains, gates on inp |
+| `opamp_mirror` | the pfet_01v8 mirror, 137 µm² a device at L = 2 µm, its diode on the inn side |
+| `opamp_class_ab` | the floating pfet and nfet between the two driver gates, and the two stacks of replicas that set their gate voltages |
+| `opamp_output` | the pfet_01v8_lvt and nfet_01v8 drivers |
+| top level | Cc of MiM units and the nulling resistor of res_seg segments, from pgate to out |
+
+Every current is a whole number of iref units, and every finger and unit is a repeated instance. The pair, the mirror and the tail follow the sizing's offset target and gain-bandwidth. The quiescent current of the drivers is set by the ratio of each driver to its replica in the stacks (30 units, 300 µA).
+
+The design choices that are not plain from the plan are below. Their figures for other variants come from runs made while sizing and not kept: the uncascoded gain and the first systematic offset from a scratch deck with plain resistors for the sets, and the margins from `signoff sim signoff/sw2r.toml opamp_ac --schematic` on changed copies of the design.
+
+- The pair is cascoded, because with the output loaded by R1fb on the virtual ground, the other set, 10 kΩ and 1 pF (about 2 kΩ in all), an uncascoded first stage at L = 1 µm gave 57.7 dB at tt. The cascodes are low-threshold devices with their gates on inp, so the pair's drains sit a cascode Vgs below vcm and the pair keeps about 0.12 to 0.2 V of vds at every corner. This holds only while inp stays at vcm, which the integrator guarantees.
+- The mirror's output side sits at the driver's Vsg (0.3 to 0.7 V below vdd) and its diode side at its own (1.1 to 1.3 V). That difference and the top sources' own vds left 1.5 to 1.9 mV of systematic offset in the first schematic. The top sources are drawn 6 % wider than their units to take it up (`top_source_ratio`).
+- The drivers are short (L = 0.42 µm for the pfet, 0.25 µm for the nfet), because the gate capacitance of longer drivers on pgate and ngate set the poles that limited the phase margin to about 40 degrees at the cold corners. The shorter nfet costs about 0.4 dB of gain.
+- The nulling resistor is three segments in series in each of two strings (about 2.2 kΩ at tt). One segment left 37 degrees at the cold corner, and two in series left 15 degrees at cold_high_rc, where the resistor's pole with the pgate capacitance falls near the crossing.
+- Every MOS device carries its drain and source diffusion (`ad`, `as`, `pd`, `ps`, drawn 0.29 µm long as in the switch characterisation). Without them the kit's models have no junctions, and some states of the AC bench settled at a false operating point with out a volt past a rail.
+
+## Benches
+
+`opamp_ac` loads the output as the integrator does: both resistor sets of res_seg segments, the switches of the sized fingers, C of MiM units with every trim group, its joining nfet and its shorting gate, 10 kΩ and 1 pF, and 1 MΩ from out to vg that holds the DC point when both switches are open. The deck holds six copies of the op-amp with its feedback, for S1 closed, S2 closed and the gap, at the nominal code and with every bit set, so that one operating point serves them all. The loop is broken at vg by a voltage and a current injection (Middlebrook's combination, (Tv·Ti − 1)/(Tv + Ti + 2)), and the phase margin is 180 degrees plus the phase where the loop gain crosses 0 dB. The DC gain is −out/inn at 10 Hz with the signal at vin, so that vg stays a virtual ground and R1fb loads the output fully. It is printed for the S1 and S2 states at the nominal code.
+
+`offset` is a follower at vcm with the 10 kΩ and 1 pF load, and prints `vos_mv`, one sample a run.
+
+## Results on the schematic
+
+From `signoff run signoff/sw2r.toml` on the tree of this commit, run on 2026-12-24. The DC gain is the lower of the S1 and S2 states, and the margin the least of the six states.
+
+| Corner | DC gain (dB) | Least phase margin (degrees) | Offset, mean ± 3σ of 40 samples (mV) |
+|---|---|---|---|
+| tt | 67.86 | 64.59 | −2.69 to 3.16 |
+| slow | 65.03 | 53.77 | −2.70 to 3.23 |
+| cold | 68.52 | 50.83 | −2.20 to 3.67 |
+| fast | 61.98 | 63.63 | −2.66 to 3.19 |
+| cold_high_rc | 69.82 | 49.04 | not run (the specification's four corners) |
+
+At every corner the least margin is the gap with every trim bit set, where C alone closes the loop and the feedback factor is highest. The limits are 60 dB, 45 degrees and ±5 mV. The op-amp draws 471 µA by the sizing's count of its branches, iref included.
+
+## Second methods
+
+`tests/opamp_bench.test` holds them:
+
+- The DC gain at tt against gm1/g1 · (gmp + k·gmn)/g2 from the operating point of the S1 state, within 3 dB (`opamp-gain-hand`). g1 adds the mirror's and top sources' gds, the cascoded pair's gds·gds/gm and the bottom sources seen through the floating pair, whose far end follows pgate by k. g2 adds the drivers' gds, R1fb, the open set, the load and the hold resistor.
+- Each of the six phase margins at tt against the voltage injection alone, within 5 degrees (`opamp-margin-voltage`). The combination itself is checked on an ideal two-pole loop with a capacitor at its input, whose margin is computed in the test, within 0.2 degrees, with margins of 44.8 and 45.2 degrees and gains 0.1 dB either side of 60 dB landing on their own side (`bench-loop-ideal`, `bench-loop-limit`, `bench-gain-limit`).
+- The σ of 40 offsets at tt (seeds 1 to 40, the kit's mismatch section) against the sizing's Pelgrom estimate of a third of the 3 mV target, within 25 % (`offset-opamp-pelgrom`), and the mean within 1 mV (`offset-opamp-systematic`).
+- The class-AB peak that the sizing asks for at the slow corner, sourced 0.25 V from vdd and sunk 0.25 V from vss by an inverting stage of gain 1, within 10 mV of its target (`opamp-peak-source`, `opamp-peak-sink`).
