@@ -348,6 +348,12 @@ foreach {name changes message} {
     trim-step   {{^dict set design trim_step_max .*$} {dict set design trim_step_max ten}} {atisr: trim_step_max "ten" is not a number}
     no-zero     {{^dict set design trim_zero_hz .*$} {}} {atisr: the design file * has no trim_zero_hz}
     no-fraction {{^dict set design tau_switch_fraction .*$} {}} {atisr: the design file * has no tau_switch_fraction}
+    no-mirror   {{^    mirror   \{.*$} {}} {atisr: the design's opamp_devices has no mirror}
+    device-l    {{^(    cascode  \{device nfet_01v8_lvt w 20 )l 0.3} {\1length 0.3}} {atisr: opamp_devices cascode needs a device and an l}
+    device-w    {{^(    float_n  \{device nfet_01v8_lvt w )8 } {\1eight }} {atisr: opamp_devices float_n w "eight" is not a number}
+    nulling     {{^dict set design nulling_segments .*$} {dict set design nulling_segments 1.5}} {atisr: nulling_segments = 1.5 must be a whole number}
+    floating    {{^dict set design float_units .*$} {dict set design float_units 1.5}} {atisr: float_units = 1.5 must be a whole number}
+    no-iref     {{^dict set design iref_amps .*$} {}} {atisr: the design file * has no iref_amps}
 } {
     test size-bad-$name "a bad design ($name) stops the sizing with a message and writes nothing" -body {
         lassign [size [variant bad_$name {*}$changes]] status output written

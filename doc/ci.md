@@ -4,45 +4,47 @@ CI must end within 60 minutes. This note gives the time that each step of `.ci/r
 
 ## The run
 
-`.ci/run` on a clean clone of commit 02fbaea, 2026-12-24 from 09:07:15 UTC, with an empty HOME and PYTHON_EXE set to the machine's Python with the klayout module. Each line of output was stamped with the time as it came. The machine has 8 cores, and nothing else of ours ran beside it (load average 2.2 to 2.5). The run passed in 1020 s (17.0 minutes) and ended with SIGNOFF OPEN, as the pending list holds every row not built yet.
+`.ci/run` on a clean clone of commit e15d66f, 2026-12-24 from 16:57:23 UTC, with an empty HOME and PYTHON_EXE set to the machine's Python with the klayout module. Each line of output was stamped with the time as it came. The machine has 8 cores, and nothing else of ours ran beside it. The run passed in 1651 s (27.5 minutes) and ended with SIGNOFF OPEN, as the pending list holds every row not built yet.
 
 | Step | Seconds | Note |
 |---|---|---|
-| System packages (`apt-get update`, `install`) | 5 | everything was already installed |
+| System packages (`apt-get update`, `install`) | 4 | everything was already installed |
 | KLayout Python | 0 | PYTHON_EXE loads the module; the venv fallback is not taken |
-| Layouts (Magic: res_seg, mim_unit, pair) | 6 | |
-| Guard rings (`layout/check_guards` on pair) | 0 | within the layout second |
-| Tests (`tests/all.tcl`) | 1004 | per file below |
-| Sign-off (`signoff run signoff/sw2r.toml`) | 5 | DRC, LVS and extraction of three cells; no bench runs yet |
+| Sizes, emitted views and layouts (`atisr size`, `atisr emit`, Magic on res_seg, mim_unit and pair) | 10 | |
+| Guard rings (`layout/check_guards` on pair) | 0 | within the layout seconds |
+| Tests (`tests/all.tcl`) | 1377 | per file below |
+| Sign-off (`signoff run signoff/sw2r.toml`) | 260 | DRC, LVS and extraction of three cells in 8 s; `opamp_ac` at five corners and `offset` at four with 40 samples each in 259 s |
 
 Tests, one file at a time, each running its own ngspice decks in parallel:
 
 | File | Seconds | Decks in parallel |
 |---|---|---|
-| fc.test | 369.1 | 3 |
-| reach.test | 294.2 | 3 |
-| slew.test | 146.8 | 2 |
-| switch.test | 32.7 | |
-| guards.test | 30.5 | |
-| tau.test | 28.7 | 2 |
-| clock_driver.test | 22.2 | |
-| offset.test | 20.5 | |
-| size.test | 14.6 | |
+| fc.test | 358.7 | 3 |
+| reach.test | 309.1 | 3 |
+| opamp_bench.test | 303.8 | 4 |
+| slew.test | 165.5 | 2 |
+| switch.test | 44.7 | |
+| guards.test | 32.5 | |
+| tau.test | 31.3 | 2 |
+| offset.test | 26.1 | |
+| clock_driver.test | 22.3 | |
+| size.test | 19.3 | |
+| layout.test | 18.1 | |
 | opamp.test | 11.8 | |
-| layout.test | 10.3 | |
-| trim.test | 5.7 | |
-| silicon.test | 5.3 | none: it reads the study record |
-| kit.test | 4.0 | |
+| emit.test | 9.8 | |
+| silicon.test | 5.5 | none: it reads the study record |
+| trim.test | 5.3 | |
+| kit.test | 4.9 | |
 | driver.test | 3.7 | |
-| decks.test | 1.4 | all cores |
-| cli.test | 1.1 | |
-| ramp.test | 0.9 | |
+| decks.test | 1.8 | all cores |
+| cli.test | 1.2 | |
+| ramp.test | 1.1 | |
 
-Three files, all switched transients of the schematic integrator, take 810 s, 81 % of the tests.
+Three files of switched transients of the schematic integrator take 833 s, and `opamp_bench.test` takes 304 s, most of it in one run of the `opamp_ac` bench at tt (six copies of the op-amp with its feedback, two AC sweeps). The first recorded run, of commit 02fbaea, took 1020 s in all, with 1004 s of tests and 5 s of sign-off.
 
 ## The fc and slew decks
 
-Before this run, `tests/fc.test` ran a 1 MHz and a 20 MHz tone of 10 mV in decks of their own at each of three duty cycles, and `tests/slew.test` took the largest slope over a whole 1 µs beat of the two tones after a 200 ns settle. Now fc runs both tones in one deck a duty cycle (2 and 20 MHz at 50 mV, 1.15 µs) and slew shifts the tones to rise together at 300 ns and looks 150 ns either side of it (0.45 µs). `studies/fc_method` shows that the new fc decks give the old method's figure within 0.05 % once the old decks' numerical error is taken out, and the slew figures moved by at most 0.4 % (`doc/sizing.md`).
+Before commit 02fbaea, `tests/fc.test` ran a 1 MHz and a 20 MHz tone of 10 mV in decks of their own at each of three duty cycles, and `tests/slew.test` took the largest slope over a whole 1 µs beat of the two tones after a 200 ns settle. Now fc runs both tones in one deck a duty cycle (2 and 20 MHz at 50 mV, 1.15 µs) and slew shifts the tones to rise together at 300 ns and looks 150 ns either side of it (0.45 µs). `studies/fc_method` shows that the new fc decks give the old method's figure within 0.05 % once the old decks' numerical error is taken out, and the slew figures moved by at most 0.4 % (`doc/sizing.md`).
 
 Both versions were timed on this machine on 2026-12-24, fc and slew side by side each time, with `/usr/bin/time`:
 
@@ -56,5 +58,5 @@ The issue that asked for this gave 300 s and 140 s of wall time. Those were meas
 ## What the times do not hold
 
 - The time on a 2-core machine. fc.test and reach.test run three decks at a time, so on 2 cores their decks would queue and each file would take up to twice as long.
-- The benches that signoff will run at five corners, the Monte Carlo and the faults: none exists yet.
+- The integrator's benches (tau, tuning, twotone), their Monte Carlo and the faults: none exists yet.
 - reach.test was not shortened in this issue; it runs the study in `studies/reach`, 5 decks and then 34, three at a time.

@@ -40,7 +40,7 @@ The design choices that are not plain from the plan are below. Their figures for
 
 ## Results on the schematic
 
-From `signoff run signoff/sw2r.toml` on the tree of this commit, run on 2026-12-24. The DC gain is the lower of the S1 and S2 states, and the margin the least of the six states.
+From `signoff run signoff/sw2r.toml` on 2026-12-24, on the tree of commit e15d66f before it was committed and again in that commit's clean-clone CI run, which gave the same figures. The DC gain is the lower of the S1 and S2 states, and the margin the least of the six states.
 
 | Corner | DC gain (dB) | Least phase margin (degrees) | Offset, mean ± 3σ of 40 samples (mV) |
 |---|---|---|---|
