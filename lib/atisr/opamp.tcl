@@ -113,10 +113,10 @@ namespace eval atisr::size {
         set devices [dict create]
 
         # INPUT PAIR AND MIRROR
-        set length [dict get $design pair_length_um]
-        set fingers [dict get $design pair_fingers]
-        dict set devices pair [dict create device nfet_01v8 \
-            w [format %.2f [round_up [expr {$pair_area / $length / $fingers}] 0.01]] l $length fingers $fingers]
+        # The pair is its own cell, drawn and written by emit.
+        set pair [atisr::emit::pair_size $design [dict create opamp [dict create pair_area_um2 $pair_area]]]
+        dict set devices pair [dict create device nfet_01v8 w [dict get $pair finger_width] \
+            l [dict get $pair length] fingers [dict get $pair fingers]]
         set mirror [dict get $given mirror]
         set length [dict get $mirror l]
         set fingers [dict get $mirror fingers]
