@@ -100,12 +100,12 @@ xmirror diode pgate vdd opamp_mirror
 xcontrol pgate ngate bias_p bias_n vdd vss opamp_class_ab
 xoutput pgate ngate out vdd vss opamp_output
 * nulling resistor and Cc
-xrz1_1 pgate rz1_1 vss res_seg
-xrz1_2 rz1_1 rz1_2 vss res_seg
-xrz1_3 rz1_2 cc_top vss res_seg
-xrz2_1 pgate rz2_1 vss res_seg
-xrz2_2 rz2_1 rz2_2 vss res_seg
-xrz2_3 rz2_2 cc_top vss res_seg
+xrz_1_1 pgate rz_1_1 vss res_seg
+xrz_1_2 rz_1_1 rz_1_2 vss res_seg
+xrz_1_3 rz_1_2 cc_top vss res_seg
+xrz_2_1 pgate rz_2_1 vss res_seg
+xrz_2_2 rz_2_1 rz_2_2 vss res_seg
+xrz_2_3 rz_2_2 cc_top vss res_seg
 xcc1 cc_top out mim_unit
 xcc2 cc_top out mim_unit
 xcc3 cc_top out mim_unit

@@ -40,14 +40,14 @@ namespace eval atisr::emit {
     }
 
     # RESISTOR STRINGS
-    # Each set is parallel strings of series segments, their bodies on vss.
-    proc string_lines {name from to series parallel {element res_seg}} {
+    # Each set is parallel strings of series segments, their bodies on body.
+    proc string_lines {name from to series parallel {element res_seg} {body 0}} {
         set lines {}
         for {set string 1} {$string <= $parallel} {incr string} {
             set node $from
             for {set index 1} {$index <= $series} {incr index} {
                 set next [expr {$index == $series ? $to : "${name}_${string}_$index"}]
-                lappend lines "x${name}_${string}_$index $node $next 0 $element"
+                lappend lines "x${name}_${string}_$index $node $next $body $element"
                 set node $next
             }
         }

@@ -83,14 +83,7 @@ namespace eval atisr::emit {
         }
         set lines [lmap line [split [string trim $lines] \n] {string trim $line}]
         lappend lines "* nulling resistor and Cc"
-        for {set string 1} {$string <= $nulling_strings} {incr string} {
-            set node pgate
-            for {set index 1} {$index <= $nulling_segments} {incr index} {
-                set next [expr {$index == $nulling_segments ? "cc_top" : "rz${string}_$index"}]
-                lappend lines "xrz${string}_$index $node $next vss res_seg"
-                set node $next
-            }
-        }
+        lappend lines {*}[string_lines rz pgate cc_top $nulling_segments $nulling_strings res_seg vss]
         for {set index 1} {$index <= $cc_units} {incr index} {
             lappend lines "xcc$index cc_top out mim_unit"
         }

@@ -56,7 +56,7 @@ At every corner the least margin is the gap with every trim bit set, where C alo
 
 `tests/opamp_bench.test` holds them. The figures below are from a run of that file on 2026-12-24, on the tree of commit bb26693 with lines added that print them. It runs the emitted benches itself, with the kit's model files as `atisr::ngspice::kit_library` lists them, and its six margins at tt lie within 1.7 degrees of those of the sign-off run above.
 
-- The DC gain at tt against gm1/g1 · (gmp + k·gmn)/g2 from the operating point of the S1 state, within 3 dB (`opamp-gain-hand`): 67.87 dB measured against 68.68 dB by hand. g1 adds the mirror's and top sources' gds, the cascoded pair's gds·gds/gm and the bottom sources seen through the floating pair, whose far end follows pgate by k. g2 adds the drivers' gds, R1fb, the open set, the load and the hold resistor.
+- The DC gain at tt against gm1/g1 · (gmp + k·gmn)/g2 from the operating point of the S1 state, within 3 dB (`opamp-gain-hand`): 67.87 dB measured against 68.68 dB from the operating point. g1 adds the mirror's and top sources' gds, the cascoded pair's gds·gds/gm and the bottom sources seen through the floating pair, whose far end follows pgate by k. g2 adds the drivers' gds, R1fb, the open set, the load and the hold resistor.
 - Each of the six phase margins at tt against the voltage injection alone, within 5 degrees (`opamp-margin-voltage`): the voltage injection reads 2.2 to 3.1 degrees higher (65.50 against 68.18 degrees in the gap with every bit set), because the pair's gate capacitance loads the break. The combination itself is checked on an ideal two-pole loop with a capacitor at its input, whose margin is computed in the test, within 0.2 degrees, with margins of 44.8 and 45.2 degrees and gains 0.1 dB either side of 60 dB landing on their own side (`bench-loop-ideal`, `bench-loop-limit`, `bench-gain-limit`). On that loop the bench read 44.802 and 45.199 degrees against 44.802 and 45.199 computed, and the voltage injection alone 49.42 and 49.90.
 - The σ of 40 offsets at tt (seeds 1 to 40, with the kit's mismatch switched on, MC_MM_SWITCH = 1) against the sizing's Pelgrom estimate of a third of the 3 mV target, within 25 % (`offset-opamp-pelgrom`), and the mean within 1 mV (`offset-opamp-systematic`): σ 1.027 mV against 1.000 mV, mean 0.39 mV.
 - The class-AB peak that the sizing asks for at the slow corner, sourced 0.25 V from vdd and sunk 0.25 V from vss by an inverting stage of gain 1, within 10 mV of its target (`opamp-peak-source`, `opamp-peak-sink`): −0.38 mV sourcing and 1.62 mV sinking.
