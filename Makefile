@@ -13,7 +13,7 @@ SIZES = build/sw2r/sizes.tcl
 LAYOUT = build/sw2r/layout.tcl
 SCHEMATICS = $(CELLS:%=build/cells/%.spice) \
   $(shell python3 -c 'import tomllib; print(*("build/cells/%s.spice" % c["name"] for c in tomllib.load(open("signoff/sw2r.toml", "rb")).get("cell", [])))')
-BENCHES := $(shell python3 -c 'import tomllib; print(*(b["deck"] for b in tomllib.load(open("signoff/sw2r.toml", "rb")).get("bench", [])))')
+BENCHES := $(shell python3 -c 'import tomllib; print(*(b["deck"] for b in tomllib.load(open("signoff/sw2r.toml", "rb")).get("bench", []) if "deck" in b))')
 
 .PHONY: all layout guards test check doc clean
 
@@ -50,11 +50,20 @@ test:
 	tclsh tests/all.tcl
 
 # SIGN-OFF
-check: layout guards test
+# The tests run beside the sign-off, whose tuning cases keep most cores
+# busy while the tests run a few decks at a time, and its output is shown
+# once both have ended. tests/after compares the sizing with the figures
+# that the sign-off measured, so it runs last.
+check: layout guards
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 	@echo "----"
-	signoff run signoff/sw2r.toml
+	@signoff run signoff/sw2r.toml >build/signoff.out 2>&1 & signoff=$$!; \
+	  tclsh tests/all.tcl; tests=$$?; \
+	  wait $$signoff; verdict=$$?; \
+	  echo "---- signoff run signoff/sw2r.toml"; cat build/signoff.out; \
+	  test $$tests -eq 0 && test $$verdict -eq 0
+	tclsh tests/all.tcl tests/after
 
 # DOCUMENTS
 doc: build/doc/figure6.svg

@@ -112,9 +112,4 @@ xcc3 cc_top out mim_unit
 xcc4 cc_top out mim_unit
 xcc5 cc_top out mim_unit
 xcc6 cc_top out mim_unit
-xcc7 cc_top out mim_unit
-xcc8 cc_top out mim_unit
-xcc9 cc_top out mim_unit
-xcc10 cc_top out mim_unit
-xcc11 cc_top out mim_unit
 .ends opamp

@@ -21,14 +21,24 @@ dict set design tau_sigma    0.0025   ;# design target, row limit 0.005
 dict set design tau_switch_fraction 0.3 ;# of the variance, for the switches
 
 # OP-AMP AND PARASITIC BUDGETS
-# The phase generator and the op-amp are not drawn yet, so the gap,
-# the op-amp bandwidth and the virtual-ground capacitance are budgets.
+# The op-amp bandwidth is a budget. The gap and vg_farads were measured on
+# the emitted cells by tclsh tech/characterise/phases/run.tcl -stages
+# "1 3 5" -reference, run on 2026-12-24. vg_farads is the greatest of the
+# five corners (cold) with both switches open. With one switch closed vg
+# carries 1.08 to 1.16 pF.
 dict set design gbw_hz       140e6
-dict set design vg_farads    0.3e-12
+# The cutoff model takes an ideal op-amp. With the drawn op-amp the tuning
+# bench read fc at tt, m = 0.5, 10.58 MHz where the ideal op-amp model gave
+# 10.57 and the single-pole model at 140 MHz 10.00, because the fit at 5
+# and 20 MHz takes the op-amp's peaking as bandwidth (tuning cases at tt,
+# reltol 3e-4, run on 2026-12-24 on the sizes before the gap and vg_farads
+# were measured).
+dict set design cutoff_gbw_hz 0
+dict set design vg_farads    0.670e-12
 dict set design gap_s {
-    tt 150e-12 slow 250e-12 cold 250e-12 fast 120e-12 cold_high_rc 250e-12
-    ss_hot_high 250e-12 ff_hot_high 120e-12 ff_cold_low 120e-12 ff_cold_high 120e-12
-    tt_low_high 150e-12 tt_high_low 150e-12
+    tt 160e-12 slow 206e-12 cold 205e-12 fast 134e-12 cold_high_rc 205e-12
+    ss_hot_high 206e-12 ff_hot_high 134e-12 ff_cold_low 128e-12 ff_cold_high 128e-12
+    tt_low_high 160e-12 tt_high_low 160e-12
 }
 
 # INTEGRATING CAPACITOR AND ITS TRIM
@@ -77,6 +87,13 @@ dict set design opamp_devices {
     driver_p {device pfet_01v8_lvt w 5   l 0.42 fingers 10}
     driver_n {device nfet_01v8     w 2   l 0.25 fingers 10}
 }
+
+# PHASE GENERATOR
+# Its gates are unit inverters and NAND gates (a NAND has its nfets at
+# twice wn, in series). The delay chain sets the non-overlap gap.
+dict set design logic_unit   {wn 1 wp 2 l 0.15}   ;# um, one unit inverter
+dict set design delay_stages 3      ;# inverters from one phase to the other's NAND gate, odd, the fewest for 50 ps between the sets
+dict set design driver_taper 4.0    ;# largest ratio of one driver stage to the one before
 
 # CORNERS
 dict set design corners {

@@ -1,17 +1,24 @@
-if {[llength $argv] > 0} {
-    puts "tests: all.tcl takes no arguments, run a single file as tclsh tests/NAME.test"
+# A folder of test files with its own counts and misses may be given,
+# as for tests/after, which runs once the sign-off has.
+if {[llength $argv] > 1} {
+    puts "tests: all.tcl takes at most a folder of tests, run a single file as tclsh tests/NAME.test"
     exit 1
 }
 
+set runs tests
 if {[info exists env(ATISR_TESTS)]} {
     set here [file normalize $env(ATISR_TESTS)]
     set build [file join $here build]
+} elseif {[llength $argv] == 1} {
+    set here [file normalize [lindex $argv 0]]
+    set build [file join [pwd] build]
+    set runs [file tail $here]
 } else {
     set here [file dirname [file normalize [info script]]]
     set build [file join [pwd] build]
 }
-set log [file join $build tests.out]
-set new_counts [file join $build tests.counts]
+set log [file join $build $runs.out]
+set new_counts [file join $build $runs.counts]
 set scratch [file join $build scratch]
 file mkdir $scratch
 file delete $log $new_counts

@@ -28,9 +28,9 @@ test cli-help {atisr --help, -h and help print the usage of every command and ex
         lappend results $status [lindex [split $output \n] 0] [lsort -unique $commands]
     }
     lsort -unique $results
-} -result {0 {deck emit size slopes table1} usage:}
+} -result {0 {bench deck emit size slopes table1} usage:}
 
-foreach command {slopes table1 deck size emit} {
+foreach command {slopes table1 deck size emit bench} {
     test cli-help-$command "atisr $command --help prints its own usage and exits 0" -body {
         lassign [atisr $command --help] status output
         set lines [lrange [split $output \n] 1 end]

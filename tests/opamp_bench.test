@@ -46,8 +46,8 @@ proc bench_control {name} {
 
 proc bench_cells {} {
     set lines {}
-    foreach cell {res_seg mim_unit pair opamp} {
-        lappend lines ".include \"[file join [proof_build] cells $cell.spice]\""
+    foreach path [lsort [glob [file join [proof_build] cells *.spice]]] {
+        lappend lines ".include \"$path\""
     }
     return [join $lines \n]
 }

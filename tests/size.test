@@ -333,7 +333,7 @@ foreach {name changes message} {
     garbled     {{^dict set design clock_hz .*$} {dict set design clock_hz 100MHz}} {atisr: clock_hz "100MHz" is not a number}
     syntax      {{^dict set design clock_hz .*$} {dict set design clock_hz "100e6}} {atisr: the design file * does not read*}
     duty        {{^dict set design duty_range .*$} {dict set design duty_range {0.2 1.0}}} {atisr: duty range high end = 1.0 must lie between 0.2 and 1}
-    corner      {{^(    tt 150e-12 )} {\1hot 1e-10 }} {atisr: gap given for an unknown corner hot}
+    corner      {{^(    tt \S+ )} {\1hot 1e-10 }} {atisr: gap given for an unknown corner hot}
     process     {{^(    cold +\{process )ss} {\1xx}} {atisr: corner cold has an unknown process xx}
     crossing    {{^(    tt_low_high +\{process tt vdd 1.80 temp 27 +res )low} {\1medium}} {atisr: corner tt_low_high has an unknown res corner medium}
     corner-res  {{^(    slow +\{process ss vdd 1.71 temp 85 +res )low} {\1medium}} {atisr: corner slow has an unknown res corner medium}
@@ -341,7 +341,7 @@ foreach {name changes message} {
     duty-low    {{^dict set design duty_range .*$} {dict set design duty_range {1.5 0.8}}} {atisr: duty range low end = 1.5 must lie between 0 and 1}
     duty-zero   {{^dict set design duty_range .*$} {dict set design duty_range {0 0.8}}} {atisr: duty range low end = 0 must lie between 0 and 1}
     twin        {{^    ff_hot_high } {    cold }} {atisr: crossing cold has the name of a corner}
-    no-gap      {{^(    tt_low_high 150e-12 )} {}} {atisr: the design gives no gap for corner tt_low_high}
+    no-gap      {{^(    tt_low_high \S+ )} {}} {atisr: the design gives no gap for corner tt_low_high}
     conditions  {{^(    fast +\{process ff vdd )1\.89} {\11.80}} {atisr: the process numbers have no device figures for ff at 1.8 V and 85 C}
     no-trim     {{^dict set design trim_bits .*$} {}} {atisr: the design file * has no trim_bits}
     trim-bits   {{^dict set design trim_bits .*$} {dict set design trim_bits 4.5}} {atisr: trim_bits = 4.5 must be a whole number from 1 to 8}

@@ -146,7 +146,9 @@ test slew-deck-run {the run stops at the end of the window and both figures are 
 test slew-deck-slow {the slow deck takes the corner's supply, temperature and gap with gear integration} -body {
     set text [sw2r_twotone::deck $sizes $design slow]
     list [lindex [split $text \n] 0] {*}[regexp -all -inline -line {^(?:vdd |\.temp |\.option method|vphi1 ).*$} $text]
-} -result {{Switched-2R lossy integrator at slow, m = 0.5, tones 5000000, 6000000 Hz, in phase at 3e-07 s} {.temp 85} {.option method=gear} {vdd vdd 0 1.71} {vphi1 phi1 0 pulse(0 1.71 2.615e-09 2e-11 2e-11 4.73e-09 1e-08)}}
+} -result [list {Switched-2R lossy integrator at slow, m = 0.5, tones 5000000, 6000000 Hz, in phase at 3e-07 s} {.temp 85} {.option method=gear} {vdd vdd 0 1.71} \
+    [format {vphi1 phi1 0 pulse(0 1.71 %.9g 2e-11 2e-11 %.9g 1e-08)} \
+        [expr {(5e-9 + [dict get $design gap_s slow]) / 2 - 1e-11}] [expr {5e-9 - [dict get $design gap_s slow] - 2e-11}]]]
 
 test slew-deck-window {without a peak, a window that holds no whole number of periods of a tone fails} -body {
     sw2r_twotone::deck $sizes $design tt {peak {} window 0.5e-6}

@@ -140,8 +140,8 @@ test trim-code-range {a code outside the trim fails} -body {
 } -result [list 1 "atisr: trim code [expr {$last + 1}] is outside 0 to $last"]
 
 # PREDICTION
-test trim-predict-nominal {the prediction at tt and the nominal code with the op-amp is the table's} -body {
-    set fc [atisr::size::predict $design $tech $sizes tt [dict get $trim nominal] 0.5 ngspice [dict get $design gbw_hz]]
+test trim-predict-nominal {the prediction at tt and the nominal code with the cutoff model's op-amp is the table's} -body {
+    set fc [atisr::size::predict $design $tech $sizes tt [dict get $trim nominal] 0.5 ngspice [dict get $design cutoff_gbw_hz]]
     expr {abs($fc / [lindex [dict get $trim table tt ngspice] [dict get $trim nominal] 2] - 1) < 1e-9}
 } -result 1
 

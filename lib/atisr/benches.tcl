@@ -76,60 +76,10 @@ namespace eval atisr::emit {
         return "ad=$area as=$area pd=$perimeter ps=$perimeter"
     }
 
-    # SWITCH
-    # A transmission gate of fingers, gates driven from sources that the
-    # control block sets.
-    proc switch_lines {design sizes name a b} {
-        set switch [dict get $sizes switch]
-        set finger [dict get $design switch_step_um]
-        set lines {}
-        foreach {device width gate body} [list nfet_01v8 [dict get $switch wn] ${name}_n 0 \
-                pfet_01v8 [dict get $switch wp] ${name}_p vdd] {
-            set count [expr {int(round($width / $finger))}]
-            for {set index 1} {$index <= $count} {incr index} {
-                lappend lines [format "x%s_%s%d %s %s %s %s sky130_fd_pr__%s w=%s l=%s %s" $name \
-                    [string index $device 0] $index $a $gate $b $body $device [number $finger] \
-                    [number [dict get $switch l]] [junctions $design $finger]]
-            }
-        }
-        return $lines
-    }
-
-    # TRIM GROUPS
-    # Group k has its top plate on its own node. Set, the joining nfet puts
-    # it on vg; clear, a minimum gate shorts it to out.
-    proc trim_lines {design sizes} {
-        set trim [dict get $sizes trim]
-        set lines {}
-        set fixed [dict get $trim fixed]
-        for {set index 1} {$index <= $fixed} {incr index} {
-            lappend lines "xc_$index vg out mim_unit"
-        }
-        set l [number [dict get $trim join_l]]
-        for {set bit 0} {$bit < [dict get $trim bits]} {incr bit} {
-            set units [expr {[dict get $trim lsb] << $bit}]
-            for {set index 1} {$index <= $units} {incr index} {
-                lappend lines "xc${bit}_$index top$bit out mim_unit"
-            }
-            set join [lindex [dict get $trim join_wn] $bit]
-            lappend lines [format "xjoin%d vg bit%d top%d 0 sky130_fd_pr__nfet_01v8 w=%s l=%s %s" $bit $bit $bit \
-                [number $join] $l [junctions $design $join]]
-            lappend lines [format "xshort%d_n top%d bit%d_b out 0 sky130_fd_pr__nfet_01v8 w=%s l=%s %s" $bit $bit $bit \
-                [number [dict get $trim short_wn]] [number [dict get $trim short_l]] \
-                [junctions $design [dict get $trim short_wn]]]
-            lappend lines [format "xshort%d_p top%d bit%d out vdd sky130_fd_pr__pfet_01v8 w=%s l=%s %s" $bit $bit $bit \
-                [number [dict get $trim short_wp]] [number [dict get $trim short_l]] \
-                [junctions $design [dict get $trim short_wp]]]
-        }
-        return $lines
-    }
-
     proc code_states {sizes code} {
         set states [dict create]
         for {set bit 0} {$bit < [dict get $sizes trim bits]} {incr bit} {
-            set on [expr {($code >> $bit) & 1}]
-            dict set states bit$bit $on
-            dict set states bit${bit}_b [expr {1 - $on}]
+            dict set states trim$bit [expr {($code >> $bit) & 1}]
         }
         return $states
     }
@@ -183,24 +133,19 @@ namespace eval atisr::emit {
         # state after another, some settled at a false point with out a
         # volt past a rail.
         set bits [dict get $sizes trim bits]
-        set gates {s1_n s1_p s2_n s2_p}
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            lappend gates bit$bit bit${bit}_b
-        }
+        set gates [list s1_n s1_p s2_n s2_p {*}[trim_ports $sizes trim]]
         lappend lines ".subckt feedback out vg vin cm vdd [join $gates]" \
             "* with both switches open only C closes the loop, so 1 Mohm holds the DC point" \
             "rhold out vg 1meg" \
             [format "rload out cm %s" [dict get $design load_ohms]] \
             [format "cload out cm %s" [dict get $design load_farads]]
-        foreach {name from to} {R1fb out x1 R1in vin x1 R2fb out x2 R2in vin x2} {
-            set set [dict get $sizes resistors $name]
-            lappend lines {*}[string_lines [string tolower $name] $from $to \
-                [dict get $set series] [dict get $set parallel]]
-        }
-        lappend lines {*}[switch_lines $design $sizes s1 x1 vg]
-        lappend lines {*}[switch_lines $design $sizes s2 x2 vg]
-        lappend lines {*}[trim_lines $design $sizes]
-        lappend lines ".ends feedback"
+        set tops [trim_ports $sizes top]
+        lappend lines "xres vin out x1 x2 0 res_array" \
+            "xs1 x1 vg s1_n s1_p vdd 0 tgate" \
+            "xs2 x2 vg s2_n s2_p vdd 0 tgate" \
+            "xcap vg out $tops mim_array" \
+            "xtrim vg out $tops [trim_ports $sizes trim] vdd 0 trim" \
+            ".ends feedback"
 
         # COPIES
         set codes [list [dict get $sizes trim nominal] [expr {(1 << $bits) - 1}]]

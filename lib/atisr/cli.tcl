@@ -15,6 +15,8 @@ namespace eval atisr::cli {
   atisr size DESIGN [-o SIZES]}
         emit {
   atisr emit DESIGN [-o DIR]}
+        bench {
+  atisr bench tuning DIR}
     }
 
     proc usage {{command {}}} {
@@ -274,6 +276,13 @@ namespace eval atisr::cli {
         }
     }
 
+    proc bench {arguments} {
+        if {[llength $arguments] != 2 || [lindex $arguments 0] ne "tuning"} {
+            error "atisr: bench takes tuning DIR"
+        }
+        puts [atisr::runner::tuning [lindex $arguments 1]]
+    }
+
     proc main {arguments} {
         variable usage
         set arguments [lassign $arguments command]
@@ -289,6 +298,7 @@ namespace eval atisr::cli {
                 deck {deck $arguments}
                 size {size $arguments}
                 emit {emit $arguments}
+                bench {bench $arguments}
                 help - -h - --help {puts [usage]}
                 --version {puts "atisr [package present atisr]"}
                 default {error "atisr: unknown command \"$command\"\n[usage]"}

@@ -170,7 +170,7 @@ namespace eval atisr::size {
         foreach model [models] {
             set circuit [circuit $design $tech $choice $model]
             foreach name [dict keys [dict get $design corners]] {
-                dict set values "$name $model" [cutoff $circuit $name $m [dict get $design gbw_hz]]
+                dict set values "$name $model" [cutoff $circuit $name $m [dict get $design cutoff_gbw_hz]]
             }
         }
         return $values
@@ -185,6 +185,14 @@ namespace eval atisr::size {
             dict set values $key [expr {[dict get $highs $key] / $value}]
         }
         return $values
+    }
+
+    proc opamp_words {design} {
+        set gbw [dict get $design cutoff_gbw_hz]
+        if {$gbw == 0} {
+            return "ideal op-amp"
+        }
+        return "op-amp at [format %g [expr {$gbw / 1e6}]] MHz"
     }
 
     # PREDICTION FOR WRITTEN SIZES

@@ -12,6 +12,7 @@ namespace eval atisr::size {
         cc_farads offset_3sigma_mv mirror_gm_ratio class_ab_margin iref_amps
         output_quiescent_amps phase_logic_amps top_source_ratio nulling_segments
         nulling_strings float_units opamp_devices pair_length_um pair_fingers
+        logic_unit delay_stages driver_taper cutoff_gbw_hz
     }
     variable corner_keys {process vdd temp res cap}
 
@@ -50,7 +51,7 @@ namespace eval atisr::size {
                 trim_bits trim_zero_hz
                 cc_farads offset_3sigma_mv mirror_gm_ratio class_ab_margin iref_amps
                 output_quiescent_amps phase_logic_amps top_source_ratio nulling_segments
-                nulling_strings float_units pair_length_um pair_fingers} {
+                nulling_strings float_units pair_length_um pair_fingers driver_taper} {
             atisr::ramp::check $key [dict get $design $key]
         }
         foreach key {switch_p_fraction tau_switch_fraction trim_step_max} {
@@ -79,6 +80,16 @@ namespace eval atisr::size {
                     atisr::ramp::check "opamp_devices $group $key" [dict get $values $key]
                 }
             }
+        }
+        set gbw [dict get $design cutoff_gbw_hz]
+        if {![string is double -strict $gbw] || $gbw < 0} {
+            error "atisr: cutoff_gbw_hz = $gbw must be 0 (an ideal op-amp) or a bandwidth in Hz"
+        }
+        foreach key {wn wp l} {
+            if {[catch {dict get [dict get $design logic_unit] $key} value]} {
+                error "atisr: logic_unit needs a $key"
+            }
+            atisr::ramp::check "logic_unit $key" $value
         }
         lassign [dict get $design duty_range] low high
         atisr::ramp::check "duty range low end" $low 0 1

@@ -7,7 +7,7 @@ namespace eval atisr::size {
         if {$low ni $duties} {lappend duties $low}
         if {$high ni $duties} {lappend duties $high}
         set duties [lsort -real $duties]
-        set gbw [dict get $design gbw_hz]
+        set gbw [dict get $design cutoff_gbw_hz]
         set width [dict get $tech res_xhigh_po segment_width]
         set length [dict get $choice length]
         set parallel [dict get $choice parallel]
@@ -87,7 +87,9 @@ namespace eval atisr::size {
         dict set result fc_ideal_opamp_tt $values
         dict set result gain_limit [dict get $choice gain_limit]
         dict set result trim [atisr::trim::report $design $tech $choice [dict create ngspice $ngspice silicon $silicon]]
-        return [opamp $design $tech $result $ngspice $silicon]
+        set result [opamp $design $tech $result $ngspice $silicon]
+        dict set result phases [phase_sizes $design $tech [dict get $result switch]]
+        return $result
     }
 
     # REPORT
@@ -125,7 +127,7 @@ namespace eval atisr::size {
             lappend lines [format "%-6s %8d %8d %10.1f %10.1f" $key [dict get $values series] \
                 [dict get $values parallel] [dict get $values ohms] [dict get $values body_um2]]
         }
-        lappend lines "" "Cutoff (MHz) against m, op-amp at [format %g [expr {[dict get $design gbw_hz] / 1e6}]] MHz.\
+        lappend lines "" "Cutoff (MHz) against m, [opamp_words $design].\
             ngspice drops the res_xhigh_po body temperature coefficient, silicon keeps it."
         set duties [dict keys [dict get $result fc_ideal_opamp_tt]]
         set header [format "%-12s %-8s %6s %6s" corner model "Ron" share]

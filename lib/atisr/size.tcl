@@ -75,7 +75,7 @@ namespace eval atisr::size {
     proc length_for_cutoff {design tech choice} {
         set target [dict get $design fc_hz]
         set middle [dict get $design duty_middle]
-        set gbw [dict get $design gbw_hz]
+        set gbw [dict get $design cutoff_gbw_hz]
         set low 0.6
         set high $low
         while {1} {

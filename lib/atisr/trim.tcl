@@ -78,7 +78,7 @@ namespace eval atisr::trim {
     proc cutoff {circuits design tech name model code m} {
         set corner [dict get [atisr::size::conditions $design] $name]
         set circuit [at_code [dict get $circuits $model] $tech $corner $name $code]
-        return [atisr::size::cutoff $circuit $name $m [dict get $design gbw_hz]]
+        return [atisr::size::cutoff $circuit $name $m [dict get $design cutoff_gbw_hz]]
     }
 
     # COVER
@@ -121,7 +121,9 @@ namespace eval atisr::trim {
         set mim [dict get $tech cap_mim_m3_1]
         set unit [expr {[dict get $design c_farads] / [units $trim [dict get $trim nominal]]}]
         set side [expr {sqrt($unit / [dict get $mim f_per_um2 nom]) - [dict get $mim side_add nom]}]
-        return [expr {round($side / 0.005) * 0.005}]
+        # Printed to the grid, so that the sizes, the schematic and the
+        # layout carry the same side (9.245 came out as 9.245000000000001).
+        return [expr {double([format %.3f [expr {round($side / 0.005) * 0.005}]])}]
     }
 
     # CHOICE
@@ -140,7 +142,7 @@ namespace eval atisr::trim {
         foreach name [dict keys [atisr::size::conditions $design]] {
             foreach model [atisr::size::models] {
                 dict set reference "$name $model" \
-                    [atisr::size::cutoff [dict get $circuits $model] $name $middle [dict get $design gbw_hz]]
+                    [atisr::size::cutoff [dict get $circuits $model] $name $middle [dict get $design cutoff_gbw_hz]]
             }
         }
         set best {}
@@ -253,8 +255,8 @@ namespace eval atisr::trim {
     proc text {trim design} {
         lassign [dict get $design duty_range] low high
         set middle [dict get $design duty_middle]
-        set lines [list "" "Trim table: fc (MHz) at m = $low, $middle and $high, op-amp at\
-            [format %g [expr {[dict get $design gbw_hz] / 1e6}]] MHz, C at tt"]
+        set lines [list "" "Trim table: fc (MHz) at m = $low, $middle and $high,\
+            [atisr::size::opamp_words $design], C at tt"]
         set header [format "%4s %5s %8s" code units "C (pF)"]
         set names [dict keys [dict get $trim table]]
         foreach name $names {

@@ -2,7 +2,7 @@
 
 Atisr sizes switched-resistor lossy integrators whose time constant is set by the duty cycle of a clock. We prove it on a single-ended Switched-2R integrator on SKY130, drawn by our own Magic Tcl and signed off with `signoff`.
 
-The ramp engine is coded and its ideal-switch decks match the paper's simulations. The tool sizes the integrator's gain, resistors, switches, C and its 4-bit trim over five corners and the crossings of the ranges, and the op-amp's slew need, tail, output-stage current, matching areas and supply. The resistor segment, the MiM unit and the guarded input pair are drawn at the sizes that the tool gives, with schematics that it writes from the same sizes, and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The tool also writes the op-amp's schematic and its two benches (`opamp_ac` and `offset`), and the op-amp meets its DC gain, phase margin and offset rows on the schematic at their corners (`doc/opamp.md`). The op-amp's layout, the switches, the trim, the phase generator, the integrator and its benches are not built yet, and every open item stands in `signoff/pending`.
+The ramp engine is coded and its ideal-switch decks match the paper's simulations. The tool sizes the integrator's gain, resistors, switches, C and its 4-bit trim over five corners and the crossings of the ranges, and the op-amp's slew need, tail, output-stage current, matching areas and supply. The resistor segment, the MiM unit and the guarded input pair are drawn at the sizes that the tool gives, with schematics that it writes from the same sizes, and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The tool also writes the op-amp's schematic and its two benches (`opamp_ac` and `offset`), and the op-amp meets its DC gain, phase margin and offset rows on the schematic at their corners (`doc/opamp.md`). It writes the whole integrator's schematic (switches, trim, phase generator, resistor and MiM arrays, op-amp) and its time-constant and tuning benches, which hold the tuning rows on the schematic (`doc/integrator.md`). No cell above the leaf cells is drawn yet, the two-tone bench is not written, and every open item stands in `signoff/pending`.
 
 ## Commands
 
@@ -11,9 +11,9 @@ On a fresh machine, from the project's root:
 | Command | Does |
 |---|---|
 | `make layout` | sizes the design (`atisr size`), writes the schematics and the layout parameters from the sizes (`atisr emit`), and then draws every cell with Magic into `build/mag/CELL.mag` and `build/gds/CELL.gds` |
-| `make check` | builds every layout, checks the guard rings, runs the tests, prints `signoff/pending` and runs `signoff run signoff/sw2r.toml` |
+| `make check` | builds every layout, checks the guard rings, prints `signoff/pending`, runs `signoff run signoff/sw2r.toml` and then the tests |
 
-`make doc` draws the slopes of the ramp analysis against m and T as `build/doc/figure6.svg`. `make test` runs the tests alone, prints a line as each test file ends (cases, failures, seconds) and ends with the line `N passed, N failed`. A case that fails today and stays in is listed in `tests/misses` with its reason, and does not fail the run. A test file that stops early, or that runs fewer cases than `tests/counts` gives for it, fails the run. When cases are added, the run prints the new counts and writes them to `build/tests.counts`, which is copied over `tests/counts`. CI runs `.ci/run`, which installs what the build uses and then runs `make check`; `doc/ci.md` gives the time each step took in a recorded run.
+`make doc` draws the slopes of the ramp analysis against m and T as `build/doc/figure6.svg`. `make test` runs the tests alone (`tests/signoff_figures.test` compares the sizing with the figures of the last sign-off run, so it fails where there has been none), prints a line as each test file ends (cases, failures, seconds) and ends with the line `N passed, N failed`. A case that fails today and stays in is listed in `tests/misses` with its reason, and does not fail the run. A test file that stops early, or that runs fewer cases than `tests/counts` gives for it, fails the run. When cases are added, the run prints the new counts and writes them to `build/tests.counts`, which is copied over `tests/counts`. CI runs `.ci/run`, which installs what the build uses and then runs `make check`; `doc/ci.md` gives the time each step took in a recorded run.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything which failed is on the pending list, and the block is not signed off then either.
 
@@ -27,7 +27,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `bin/atisr deck table1 DIR` | writes the ideal-switch ngspice decks of the Table I conditions into DIR |
 | `bin/atisr deck run DIR` | runs those decks and prints their slopes against the engine, and fails naming each slope that lies more than 0.1 % from it |
 | `bin/atisr size DESIGN [-o SIZES]` | sizes G, the resistor sets, C, its trim and the switches, prints the predicted cutoff and span at every corner with the terms of the cutoff, the trim table, each corner's code and the op-amp's currents, and writes `build/NAME/sizes.tcl` |
-| `bin/atisr emit DESIGN [-o DIR]` | reads `DIR/NAME/sizes.tcl` (DIR is `build` by default) and writes from it the schematics `DIR/cells/CELL.spice` (the leaf cells and the op-amp), the benches `DIR/benches/BENCH.sp` and the drawing sizes of every cell, `DIR/NAME/layout.tcl`. A missing or unreadable sizes file, or one written from another design, stops it before it writes anything |
+| `bin/atisr emit DESIGN [-o DIR]` | reads `DIR/NAME/sizes.tcl` (DIR is `build` by default) and writes from it the schematics `DIR/cells/CELL.spice` (the leaf cells, the op-amp and the integrator with its switches, trim, phase generator and arrays), the benches `DIR/benches/BENCH.sp` (and the tuning bench's case decks in `DIR/benches/tuning/`) and the drawing sizes of every cell, `DIR/NAME/layout.tcl`. A missing or unreadable sizes file, or one written from another design, stops it before it writes anything |
+| `bin/atisr bench tuning DIR` | the tuning bench's command, which signoff runs at each corner: it runs every case deck of DIR in an ngspice of its own with the corner's header and cells (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`), all at once, and prints `fc_CASE_mhz` for each case and the span. A failed case fails it and prints no figure |
 | `bin/atisr [CMD] --help`, `bin/atisr --version` | the usage of every command or of one, and the version |
 
 Values take SPICE suffixes (`10n`, `3p`, `2.5k`). A value that is not finite or that underflows (`1e400`, `1e-400`) stops the command with its name. The analysis and its findings on the paper's printed forms are in `doc/ramp_analysis.md`, and the sizing in `doc/sizing.md`.
@@ -55,9 +56,9 @@ The process kit is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 | Path | Contents |
 |---|---|
 | `layout/` | drawing procedures (`draw.tcl`), one drawing script a cell, `build.tcl` (which Magic runs with the sizes of `build/sw2r/layout.tcl`, or of the file that `ATISR_LAYOUT` names), and the guard-ring check with its list of guarded cells (`check_guards`, `guards`) |
-| `bin/atisr`, `lib/atisr/` | the command and its Tcl package (ramp engine, decks, ngspice runner and kit header, the sizing in its design, device, cutoff, loop, op-amp and report files, and the writers of the schematics, benches and layout parameters in `emit.tcl`, `emit_opamp.tcl` and `benches.tcl`) |
+| `bin/atisr`, `lib/atisr/` | the command and its Tcl package (ramp engine, decks, ngspice runner and kit header, the sizing in its design, device, cutoff, loop, op-amp and report files, and the phase generator's sizing in `phases.tcl`, the writers of the schematics, benches and layout parameters in `emit.tcl`, `emit_opamp.tcl`, `emit_sw2r.tcl`, `benches.tcl` and `benches_sw2r.tcl`, and the tuning bench's runner in `runner.tcl`) |
 | `designs/sw2r.tcl` | the proof block's design inputs |
-| `tech/sky130.tcl`, `tech/characterise/` | the process numbers that the sizing uses, each cited to the kit's model files, and the runs that measure the switch devices |
+| `tech/sky130.tcl`, `tech/characterise/` | the process numbers that the sizing uses, each cited to the kit's model files, and the runs that measure the switch devices, the op-amp's devices and the phase generator's gap and the virtual-ground capacitance (`tech/characterise/phases/`) |
 | `cells/`, `benches/` | committed copies of the schematics and benches that `atisr emit` writes to `build/cells/` and `build/benches/`, copied over after `make layout` and compared with the built ones by the sign-off |
 | `signoff/` | `sw2r.toml`, the locked `sw2r.limits.toml` and the pending list |
 | `tests/` | tcltest suites with their shared `preamble.tcl`, `cases/`, `fixtures/`, `misses` and `counts` |

@@ -40,17 +40,19 @@ The design choices that are not plain from the plan are below. Their figures for
 
 ## Results on the schematic
 
-From `signoff run signoff/sw2r.toml` on 2026-12-24, on the tree of commit e15d66f before it was committed and again in that commit's clean-clone CI run, which gave the same figures. The DC gain is the lower of the S1 and S2 states, and the margin the least of the six states.
+From `signoff run signoff/sw2r.toml` on 2026-12-24 from 21:37 UTC, on the working tree of the integrator's schematic before it was committed (the same run as in `doc/integrator.md`). The MiM unit is now 9.245 µm a side, so Cc is six units, and the trim has 11 fixed units and groups of 1, 2, 4 and 8. The DC gain is the lower of the S1 and S2 states, and the margin the least of the six states.
 
 | Corner | DC gain (dB) | Least phase margin (degrees) | Offset, mean ± 3σ of 40 samples (mV) |
 |---|---|---|---|
-| tt | 67.86 | 64.59 | −2.69 to 3.16 |
-| slow | 65.03 | 53.77 | −2.70 to 3.23 |
-| cold | 68.52 | 50.83 | −2.20 to 3.67 |
-| fast | 61.98 | 63.63 | −2.66 to 3.19 |
-| cold_high_rc | 69.82 | 49.04 | not run (the specification's four corners) |
+| tt | 68.16 | 67.25 | −2.69 to 3.16 |
+| slow | 65.37 | 52.99 | −2.70 to 3.23 |
+| cold | 68.87 | 51.02 | −2.20 to 3.67 |
+| fast | 62.30 | 62.69 | −2.66 to 3.19 |
+| cold_high_rc | 70.12 | 62.76 | not run (the specification's four corners) |
 
-At every corner the least margin is the gap with every trim bit set, where C alone closes the loop and the feedback factor is highest. The limits are 60 dB, 45 degrees and ±5 mV. The op-amp draws 471 µA by the sizing's count of its branches, iref included.
+The run of commit e15d66f, with units of 6.59 µm, 11 of them for Cc, gave a least margin of 49.04 degrees at cold_high_rc and a least gain of 61.98 dB at fast.
+
+In the e15d66f run the least margin at every corner was the gap with every trim bit set, where C alone closes the loop and the feedback factor is highest. The limits are 60 dB, 45 degrees and ±5 mV. The op-amp draws 471 µA by the sizing's count of its branches, iref included.
 
 ## Second methods
 

@@ -1,6 +1,6 @@
 # Sizing of the Switched-2R integrator
 
-`bin/atisr size designs/sw2r.tcl` sizes the gain, the resistor sets, C, the switches and the op-amp's currents and matching areas of the proof block from the design inputs and the process numbers in `tech/sky130.tcl`, prints a table and writes `build/sw2r/sizes.tcl` (or the path given with `-o`). The phase generator is not drawn yet and the op-amp exists as a schematic only, so the op-amp's gain-bandwidth and Cc, the non-overlap gap and the virtual-ground capacitance are budgets in the design file. The op-amp's devices follow from the sizing and are described in `doc/opamp.md`.
+`bin/atisr size designs/sw2r.tcl` sizes the gain, the resistor sets, C, the switches and the op-amp's currents and matching areas of the proof block from the design inputs and the process numbers in `tech/sky130.tcl`, prints a table and writes `build/sw2r/sizes.tcl` (or the path given with `-o`). The op-amp's gain-bandwidth and Cc are budgets in the design file. The non-overlap gap and the virtual-ground capacitance were measured on the emitted phase generator, switches and op-amp (`tech/characterise/phases/README.md`). The op-amp's devices follow from the sizing and are described in `doc/opamp.md`.
 
 ## Cutoff model
 
@@ -13,9 +13,9 @@ and whose input conductance is G·Gf. The terms carry the corrections of the pla
 - Each switch is the shared leg of a T of Rin, Rfb and Ron, so a set acts as Rfb + Ron·(1 + Rfb/Rin), that is Rfb + Ron·(1 + G).
 - The gap g shortens both phases.
 - Each floating x node heads for (G·vin + vout)/(1 + G) and dumps Cx times the voltage it has reached into the virtual ground once a period. Cx is the switch's off-state junction capacitance on the x side plus a third of the substrate capacitance of the two resistors of the set, which is the charge a resistor string gives up at one end when that end steps. The strings of the high-R set do not settle within a phase. While the set is open, x charges through Rin ∥ Rfb with time constant Cx·(Rin ∥ Rfb). While it is closed, the junction empties at once through Ron, but the strings give up their charge with their slowest mode, R·C/π² of the slower string. With a the part of x's step left at the end of the open phase and b the part of the strings' charge left at the end of the closed phase, the periodic state dumps D = Cj·(1 − a) + (Cx − Cj)·(1 − a)(1 − b)/(1 − a·b) a period. A first model that took the whole step, with segments of 15.5 µm, lay 9 to 13 % above switched transients at fast and cold_high_rc. With the present sizes the switched transients lie 0.75 to 3.07 % above this one (`tests/fc.test` at tt, `tests/silicon.test` at fast and cold_high_rc, runs of 2026-12-24), so the model's cutoff lies low. A larger dump raises the cutoff, so the model most likely takes too little of the strings' charge; no run has yet split this error into its terms.
-- The op-amp is a single pole at its gain-bandwidth, loaded at vg by C, the virtual-ground budget and the trim's joining gates at the code in use, with a noise gain of 1 + G at DC. The cutoff is where |H| falls by 3 dB from its DC value.
+- The op-amp can be a single pole at `cutoff_gbw_hz`, loaded at vg by C, the measured virtual-ground capacitance and the trim's joining gates at the code in use, with a noise gain of 1 + G at DC. The cutoff is where |H| falls by 3 dB from its DC value. The design sets `cutoff_gbw_hz` to 0, an ideal op-amp, because the tuning bench with the drawn op-amp read fc at tt within 0.1 % of the ideal op-amp model and 5.8 % above the single-pole model at 140 MHz (see `doc/integrator.md`). The tuning bench fits a first-order response through 5 and 20 MHz, where the single-pole model's own fit reads lower still (9.83 MHz at tt against its 3 dB point of 10.00 MHz). Why the drawn op-amp leaves the fitted fc where an ideal one would has not been separated into its parts; its open-loop gain at 10 MHz is 21.0 dB at tt, about 112 MHz of gain-bandwidth, in a scratch run not kept.
 
-`atisr size` prints these terms at m = 0.5 for every corner and model: Reff, C, Cx1, Cx2, the dump D1 + D2 and each correction's share of 1/(2π·Reff·C), so the printed fc can be recomputed from the table (`size-terms-recompute`). At tt in the ngspice model the x nodes add 26.6 % and the gap, the switches and the op-amp take 3.0, 0.9 and 6.6 %.
+`atisr size` prints these terms at m = 0.5 for every corner and model: Reff, C, Cx1, Cx2, the dump D1 + D2 and each correction's share of 1/(2π·Reff·C), so the printed fc can be recomputed from the table (`size-terms-recompute`). The shares quoted in earlier notes (x nodes 26.6 %, op-amp 6.6 % at tt) were for the single-pole op-amp model and the budgets of the gap and vg.
 
 Every figure is given for two resistor models. The "ngspice" model is what the kit's ngspice simulation does, where the res_xhigh_po body has no temperature coefficient because its resistance is an expression. The "silicon" model applies the model's own coefficients (design review R10). Sign-off simulates the first, and the part follows the second, so a check takes the worse of the two.
 
