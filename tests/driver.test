@@ -187,6 +187,6 @@ test driver-progress {each file's line is printed when the file ends, before the
 test driver-arguments {an argument stops the driver} -body {
     set status [catch {exec tclsh $driver -match one 2>@1} output]
     list $status [lindex [split $output \n] 0]
-} -result {1 {tests: all.tcl takes no arguments, run a single file as tclsh tests/NAME.test}}
+} -result {1 {tests: all.tcl takes at most a folder of tests, run a single file as tclsh tests/NAME.test}}
 
 cleanupTests

@@ -108,7 +108,7 @@ namespace eval atisr::emit {
     }
 
     # Lines that take the gain of each tone over both halves of the
-    # window and, where they agree, set fc_<name> in MHz. The fit is
+    # window and, where they agree, print fc_<name>_mhz. The fit is
     # G / sqrt(1 + (f / fc)^2) through the gains at the low and the high
     # tone.
     proc fit_lines {name settings {input vin} {output out} {reference cm}} {

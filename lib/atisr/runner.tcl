@@ -4,8 +4,8 @@ namespace eval atisr::runner {
     # signoff runs this once a corner with the corner's models and
     # parameters in SIGNOFF_HEADER and the cells in SIGNOFF_NETLIST. Each
     # case deck of the folder runs in an ngspice of its own under
-    # SIGNOFF_DIR, all at once, because one case takes minutes and the
-    # five in one deck took longer than the rest of the sign-off. Every
+    # SIGNOFF_DIR, all at once, because one case took 7 to 11 CPU minutes
+    # and five in a row would hold a corner for most of an hour. Every
     # case must print its fc_<case>_mhz once, or nothing is printed and
     # the command fails.
     proc tuning {folder {environment {}}} {
