@@ -11,9 +11,9 @@ On a fresh machine, from the project's root:
 | Command | Does |
 |---|---|
 | `make layout` | sizes the design (`atisr size`), writes the schematics and the layout parameters from the sizes (`atisr emit`), and then draws every cell with Magic into `build/mag/CELL.mag` and `build/gds/CELL.gds` |
-| `make check` | builds every layout, checks the guard rings, prints `signoff/pending`, runs `signoff run signoff/sw2r.toml` and then the tests |
+| `make check` | builds every layout, checks the guard rings, prints `signoff/pending`, runs `signoff run signoff/sw2r.toml` and the tests side by side (the sign-off's output is shown once both end), and then `tests/after`, which compares the sizing with the figures that the sign-off measured |
 
-`make doc` draws the slopes of the ramp analysis against m and T as `build/doc/figure6.svg`. `make test` runs the tests alone (`tests/signoff_figures.test` compares the sizing with the figures of the last sign-off run, so it fails where there has been none), prints a line as each test file ends (cases, failures, seconds) and ends with the line `N passed, N failed`. A case that fails today and stays in is listed in `tests/misses` with its reason, and does not fail the run. A test file that stops early, or that runs fewer cases than `tests/counts` gives for it, fails the run. When cases are added, the run prints the new counts and writes them to `build/tests.counts`, which is copied over `tests/counts`. CI runs `.ci/run`, which installs what the build uses and then runs `make check`; `doc/ci.md` gives the time each step took in a recorded run.
+`make doc` draws the slopes of the ramp analysis against m and T as `build/doc/figure6.svg`. `make test` runs the tests alone (`tclsh tests/all.tcl tests/after` runs the comparison with the last sign-off run, and fails where there has been none), prints a line as each test file ends (cases, failures, seconds) and ends with the line `N passed, N failed`. A case that fails today and stays in is listed in `tests/misses` with its reason, and does not fail the run. A test file that stops early, or that runs fewer cases than `tests/counts` gives for it, fails the run. When cases are added, the run prints the new counts and writes them to `build/tests.counts`, which is copied over `tests/counts`. CI runs `.ci/run`, which installs what the build uses and then runs `make check`; `doc/ci.md` gives the time each step took in a recorded run.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything which failed is on the pending list, and the block is not signed off then either.
 
