@@ -381,16 +381,20 @@ test opamp-emit-units {the schematic repeats its fingers and units, with no m=} 
         [regexp -all -line {^XP\d+ out pgate vdd vdd } $text]
 } -result [list 0 [dict get $devices cc_units] [dict get $devices counts tail] [dict get $devices driver_p fingers]]
 
-test opamp-emit-load {the AC bench loads the output with every segment and MiM unit that the sizing gives} -body {
+test opamp-emit-load {the AC bench loads the output with the resistor and MiM arrays, which hold every segment and unit that the sizing gives} -body {
     set text [read_text [file join [proof_build] benches opamp_ac.sp]]
+    set resistors [read_text [file join [proof_build] cells res_array.spice]]
+    set capacitors [read_text [file join [proof_build] cells mim_array.spice]]
     set segments 0
     dict for {name set} [dict get $sizes resistors] {
         incr segments [dict get $set segments]
     }
     set trim [dict get $sizes trim]
     set units [expr {[dict get $trim fixed] + [dict get $trim lsb] * ((1 << [dict get $trim bits]) - 1)}]
-    list [expr {[regexp -all -line {^x\S+ \S+ \S+ 0 res_seg$} $text] == $segments}] \
-        [expr {[regexp -all -line {^xc\S* \S+ out mim_unit$} $text] == $units}]
-} -result {1 1}
+    list [regexp -all -line {^xres vin out x1 x2 0 res_array$} $text] \
+        [regexp -all -line {^xcap vg out \S+ \S+ \S+ \S+ mim_array$} $text] \
+        [expr {[regexp -all -line {^x\S+ \S+ \S+ b res_seg$} $resistors] == $segments}] \
+        [expr {[regexp -all -line {^xc\S* \S+ out mim_unit$} $capacitors] == $units}]
+} -result {1 1 1 1}
 
 cleanupTests
