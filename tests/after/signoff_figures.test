@@ -72,11 +72,20 @@ proc read_values {path} {
     return $values
 }
 
+# A place is the corner, or the corner and the row's parameters
+# ("tt cload=1e-12 rload=10000.0").
 proc value {values row where} {
-    if {![dict exists $values [list $row $where]]} {
+    set found {}
+    dict for {key list} $values {
+        lassign $key name place
+        if {$name eq $row && ($place eq $where || [lindex [split $place] 0] eq $where)} {
+            lappend found {*}$list
+        }
+    }
+    if {[llength $found] == 0} {
         error "the sign-off values hold no $row at $where"
     }
-    set found [lsort -unique -real [dict get $values [list $row $where]]]
+    set found [lsort -unique -real $found]
     if {[llength $found] != 1} {
         error "the sign-off values hold [llength $found] different $row figures at $where: $found"
     }
@@ -124,7 +133,7 @@ proc compare {cases} {
     set result {}
     foreach {name measured predicted} $cases {
         set error [off $measured $predicted]
-        puts "signoff_figures: $name measured [format %.4g $measured], predicted [format %.4g $predicted], [format %+.2f $error] %"
+        puts "signoff_figures: $name measured [format %.4g $measured], predicted [format %.4g $predicted], [format %+.2f [expr {100 * $error}]] %"
         lappend result [expr {abs($error) <= $tolerance}]
     }
     return $result
