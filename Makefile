@@ -50,9 +50,9 @@ test:
 	tclsh tests/all.tcl
 
 # SIGN-OFF
-# The tests run beside the sign-off, whose tuning cases keep most cores
-# busy while the tests run a few decks at a time, and its output is shown
-# once both have ended. tests/after compares the sizing with the figures
+# The tests run beside the sign-off, whose corners run side by side and
+# keep most cores busy while the tests run a few decks at a time, and its
+# output is shown once both have ended. tests/after compares the sizing with the figures
 # that the sign-off measured, so it runs last.
 check: layout guards
 	@echo "---- signoff/pending"

@@ -12,7 +12,7 @@ xd1_3 d1_2 fb1 vdd vss inv
 xd2_1 a2 d2_1 vdd vss inv
 xd2_2 d2_1 d2_2 vdd vss inv
 xd2_3 d2_2 fb2 vdd vss inv
-* driver of phi1, 1, 3, 9, 29 units
+* driver of phi1, 1, 3, 9, 27 units
 xphi1_s1_1 a1 phi1_1 vdd vss inv
 xphi1_s2_1 phi1_1 phi1_2 vdd vss inv
 xphi1_s2_2 phi1_1 phi1_2 vdd vss inv
@@ -53,9 +53,7 @@ xphi1_s4_24 phi1_3 phi1 vdd vss inv
 xphi1_s4_25 phi1_3 phi1 vdd vss inv
 xphi1_s4_26 phi1_3 phi1 vdd vss inv
 xphi1_s4_27 phi1_3 phi1 vdd vss inv
-xphi1_s4_28 phi1_3 phi1 vdd vss inv
-xphi1_s4_29 phi1_3 phi1 vdd vss inv
-* driver of phi1b, 1, 3, 8 units
+* driver of phi1b, 1, 3, 7 units
 xphi1b_s1_1 a1 phi1b_1 vdd vss inv
 xphi1b_s2_1 phi1b_1 phi1b_2 vdd vss inv
 xphi1b_s2_2 phi1b_1 phi1b_2 vdd vss inv
@@ -67,8 +65,7 @@ xphi1b_s3_4 phi1b_2 phi1b vdd vss inv
 xphi1b_s3_5 phi1b_2 phi1b vdd vss inv
 xphi1b_s3_6 phi1b_2 phi1b vdd vss inv
 xphi1b_s3_7 phi1b_2 phi1b vdd vss inv
-xphi1b_s3_8 phi1b_2 phi1b vdd vss inv
-* driver of phi2, 1, 3, 9, 29 units
+* driver of phi2, 1, 3, 9, 27 units
 xphi2_s1_1 a2 phi2_1 vdd vss inv
 xphi2_s2_1 phi2_1 phi2_2 vdd vss inv
 xphi2_s2_2 phi2_1 phi2_2 vdd vss inv
@@ -109,9 +106,7 @@ xphi2_s4_24 phi2_3 phi2 vdd vss inv
 xphi2_s4_25 phi2_3 phi2 vdd vss inv
 xphi2_s4_26 phi2_3 phi2 vdd vss inv
 xphi2_s4_27 phi2_3 phi2 vdd vss inv
-xphi2_s4_28 phi2_3 phi2 vdd vss inv
-xphi2_s4_29 phi2_3 phi2 vdd vss inv
-* driver of phi2b, 1, 3, 8 units
+* driver of phi2b, 1, 3, 7 units
 xphi2b_s1_1 a2 phi2b_1 vdd vss inv
 xphi2b_s2_1 phi2b_1 phi2b_2 vdd vss inv
 xphi2b_s2_2 phi2b_1 phi2b_2 vdd vss inv
@@ -123,5 +118,4 @@ xphi2b_s3_4 phi2b_2 phi2b vdd vss inv
 xphi2b_s3_5 phi2b_2 phi2b vdd vss inv
 xphi2b_s3_6 phi2b_2 phi2b vdd vss inv
 xphi2b_s3_7 phi2b_2 phi2b vdd vss inv
-xphi2b_s3_8 phi2b_2 phi2b vdd vss inv
 .ends phases

@@ -27,12 +27,14 @@ dict set design tau_switch_fraction 0.3 ;# of the variance, for the switches
 # five corners (cold) with both switches open. With one switch closed vg
 # carries 1.08 to 1.16 pF.
 dict set design gbw_hz       140e6
-# The cutoff model takes an ideal op-amp. With the drawn op-amp the tuning
-# bench read fc at tt, m = 0.5, 10.58 MHz where the ideal op-amp model gave
-# 10.57 and the single-pole model at 140 MHz 10.00, because the fit at 5
-# and 20 MHz takes the op-amp's peaking as bandwidth (tuning cases at tt,
-# reltol 3e-4, run on 2026-12-24 on the sizes before the gap and vg_farads
-# were measured).
+# The cutoff model takes an ideal op-amp, because a single pole moves fc
+# the wrong way for the drawn one. In the integrator's loads at tt the
+# drawn op-amp's gain crosses unity at 111 MHz (21.3 dB and -94.7 degrees
+# at 10 MHz), yet with the clock held high its -3 dB point lies 1.9 %
+# above that of an ideal op-amp, while a single pole at 116 MHz puts it
+# 2.8 % below. The tuning bench's mid case at tt read 10.258 MHz with the
+# drawn op-amp, 10.172 with an ideal one and 9.816 with the single pole
+# (scratch runs of 2026-12-25 on the sizes of 48 segments).
 dict set design cutoff_gbw_hz 0
 dict set design vg_farads    0.670e-12
 dict set design gap_s {
@@ -64,9 +66,22 @@ dict set design mirror_gm_ratio       1.0    ;# at most, as the mirror runs at l
 dict set design class_ab_margin       1.5
 dict set design iref_amps             10e-6
 dict set design output_quiescent_amps 300e-6
+# The nulling resistor is its own res_xhigh_po segment, sized for its
+# value whatever segment the arrays use. 1.8 kOhm is the value with which
+# the phase margin was held on the schematic.
+dict set design nulling_ohms          1.8e3  ;# at tt
 dict set design nulling_segments      3      ;# in series, in each of the strings below
 dict set design nulling_strings       2
 dict set design float_units           1      ;# each floating device, the top and bottom sources carry twice
+# Each class-AB stack carries stack_units through as many replica and
+# stack fingers, at the drivers' and the floating pair's current density.
+# With one unit, the mismatch of the stacks' small devices, which set the
+# output stage's quiescent current, moved tau1 through the op-amp: 40 samples
+# at cold gave a tau ratio sigma of 0.548 % with one unit, 0.314 % with
+# four and 0.150 % with an ideal op-amp, and slow 0.529 % and 0.311 %
+# (row limit 0.5 %, scratch runs of 2026-12-25 at the seeds of the tau
+# bench's signoff sim).
+dict set design stack_units           4
 dict set design phase_logic_amps      20e-6  ;# NAND gates and delay chain, buffers apart
 
 # The mirror's output side sits at the lvt driver's Vsg (0.3 to 0.7 V) and

@@ -7,7 +7,12 @@ below came with a failing case worked through with the kit's models. The
 plan was fixed for every one, and no limit was eased. A second reading of
 the plan added R9, and the simulations of the sizing found R10 to R12. The
 C trim that answers R9 was read once more in the same way, with the sizing
-as it then stood, and that reading found R13 to R16.
+as it then stood, and that reading found R13 to R16. In a third round,
+readers with no part in the work ran short decks of the emitted
+integrator's cells at the corners and timed a clean-clone CI on eight
+cores, which found R17 to R20. The plan's change for those was read once
+more, which found R21 and R22, and a scratch sizing of the change found
+R23.
 
 "Not built yet" means that the part which the test or run covers does not
 exist in the project yet. Those items stand in ``signoff/pending``.
@@ -253,3 +258,147 @@ exist in the project yet. Those items stand in ``signoff/pending``.
        with every bit set, in each switch state (``opamp_ac``, least
        margin 49.0 degrees at cold_high_rc in the run recorded in
        ``doc/opamp.md``)
+   * - R17
+     - The op-amp's error voltage at vg modulates the switch at cold, where
+       the switch nfet sits below threshold at vcm. With S1 held closed at
+       cold the two-tone gave −51.8 dBc with the drawn switch and
+       op-amp, −73.6 dBc with a linear switch and −80.7 dBc with an ideal
+       op-amp, 1.8 dB inside the switches' share before switching, the
+       charge dump and extraction. The plan's statement that the switch's
+       gate-source voltage does not follow the signal holds only with an
+       ideal op-amp.
+     - high
+     - The distortion budget counts the vg swing. The sizing's fewest
+       segments (R20) take G = 1/2, which halves the output that vg
+       follows at a given input. The other levers (more loop gain at 5 and
+       6 MHz, a smaller Ron share, an isolated p-well for the switch
+       nfet) are left to the two-tone issue.
+     - the study "Held-clock two-tone at cold" on the sizes of 48
+       segments: −63.0 dBc with the drawn switch and op-amp, −86.2 dBc
+       with a linear switch, −88.2 dBc with an ideal op-amp, vg 29.8 mV
+       peak to peak (run of 2026-12-25); spec:im3 is not built yet
+   * - R18
+     - The tuning bench's first-order fit through 5 and 20 MHz read the
+       op-amp's peaking as bandwidth: applied to held-clock AC responses
+       it lay 1.5 to 3.1 % above the −3 dB point with S1 held and 6.7 to
+       12.6 % above with S2 held, against −1.2 to 0 % with an ideal
+       op-amp, and the sizing had been set to match it
+       (cutoff_gbw_hz 0).
+     - high
+     - Each case places its two tones from the pole of a step, at the
+       clock/n nearest it and half of that, so no tone lies far above the
+       cutoff, and the fit must lie within 30 % of the step's pole. The
+       cutoff model keeps an ideal op-amp: in the integrator's loads the
+       drawn op-amp crosses unity at 111 MHz at tt, yet with the clock
+       held high it puts the −3 dB point 1.9 % above an ideal op-amp,
+       where a single pole at 116 MHz puts it 2.8 % below (scratch runs
+       of 2026-12-25, quoted in the design file). The model with the
+       single pole would move the prediction away from the bench.
+     - the study "Second methods for the tuning bench's cutoff" (run of
+       2026-12-25): at tt and m = 0.5 the bench's figure, 10.354 MHz, lies
+       0.91 % above the −3 dB point of single tones (10.260 MHz) and the
+       single-tone fit at 5 and 10 MHz 0.14 % under it; with the clock held
+       the bench's lines lie 0.31 % (S1) and 0.08 % (S2) above the AC −3 dB
+       point. ``figures-cutoff-tt`` compares the sizing's 10.000 MHz with
+       the sign-off's 10.36 MHz, 3.6 % apart, a listed miss; spec:cutoff
+   * - R19
+     - Benches rested on start-up luck. A nodeset on a missing net is only
+       a warning in ngspice, the tau bench echoed an error on a false
+       point and still printed, and the tuning deck at tt and m = 0.5 gave
+       "source stepping failed" on one host and settled from the transient
+       fallback with vout 2.36 V above vcm and a gain of 2e-5.
+     - medium
+     - Every integrator bench starts from nodesets on vout, vg, the x
+       nodes, the four trim groups' top plates and four of the op-amp's
+       nets, and takes ngspice's gmin stepping before source stepping.
+       Without the top plates' nodesets gmin stepping ended at tt with no
+       bit set at vg −0.91 V. The level and flat gain come from a DC
+       sweep that starts each point from the last (a separate operating
+       point settled falsely at fast with every bit set, flat gain 4.59).
+       A case or a tau run whose output sits 0.3 V or more from vcm or
+       whose flat gain lies more than 0.5 dB from G prints no figure, and
+       the bench's command fails on ngspice's warning of a nodeset on a
+       missing net. Every check is written so that a condition ngspice
+       cannot evaluate prints the error. The tau bench takes each held
+       phase's operating point by source stepping with a 1 TΩ shunt on
+       every node, and again by gmin stepping where the level is off,
+       after ngspice's own order voided 11 of 160 mismatch runs (an error
+       in a kit resistor's body on the way, or a false point). Each copy
+       in opamp_ac starts from the same nodesets as the integrator.
+     - ``tuning-level-guard``, ``tuning-flat-guard``,
+       ``tuning-step-guard``, ``tuning-step-early``,
+       ``tuning-nodeset-nets``, ``tuning-nodeset-missing``,
+       ``tuning-nodeset-warning``, ``tuning-tau-level`` and
+       ``tuning-tau-flat`` on stand-ins; ``tuning-real-unbiased`` (the
+       drawn tt mid deck with iref at 0 stops at its guards with no
+       figure) and ``tuning-real-held`` (the same deck as emitted passes
+       them); ``tuning-flat-negative`` and ``tuning-tau-retry``; the
+       tuning bench's signoff sim of 2026-12-25 printed every case at all
+       five corners, and the tau bench's all 160 mismatch runs
+   * - R20
+     - The CI budget was wrong by two orders. The kit's res_xhigh_po is a
+       behavioural subcircuit with two heads and two parasitic capacitors
+       a segment, and one tuning case at tt took 7.7 CPU-minutes with the
+       468 segments. The clean-clone CI took 59 minutes on 8 cores and
+       ended SIGNOFF FAIL, the tuning bench at tt and slow unfinished.
+     - high
+     - The sizing weighs the segment count: of the fractions of G and
+       R2/R1 that meet the span, the headroom, the cutoff and the τ-ratio
+       target it takes the pair with the fewest segments, G = 1/2 and
+       R2/R1 = 3, 12 segments a string and 48 in all, and prints the
+       count. The tuning bench simulates about 380 ns in its mid case at
+       tt (a 70 ns step, and two tones over 2 n periods after they
+       settle), more where a confirming tone runs, and runs its cases one
+       after another.
+     - ``size-fewest-order`` and ``size-fewest-tie`` (two candidate
+       pairs in both orders), ``size-fractions-span`` (a span just past
+       the one that 3/1 reaches), ``size-fractions-gain``,
+       ``size-segments-printed`` and ``size-segments-total``;
+       ``tuning-runner-serial``;
+       the tt mid case of the old and new sizes side by side in
+       ``doc/ci.md`` (602 s and 50 s of CPU); the clean-clone CI in
+       ``doc/ci.md``
+   * - R21
+     - The changed plan's budget left out whole runs: boot_im3 had no
+       corner list and ran at all five corners, and opamp_ac holds six
+       copies of the feedback network, each with its res_array.
+     - high
+     - The specification's stretch rows im3_range and boot_im3 run at
+       slow and cold only, copied from the locked limits. opamp_ac's
+       arrays now hold 48 segments each.
+     - ``signoff lock`` in the sign-off run; the CPU time of each bench in
+       ``doc/ci.md``
+   * - R22
+     - The step's pole over-reads the −3 dB point where the x-node dump
+       is large, because the dump is sampled and delayed: a model with an
+       ideal op-amp gave 0.4 % at tt and m = 0.5 and 2.0 to 3.3 % at
+       m = 0.8 with every bit clear, where reach_high is read.
+     - medium
+     - The bench's figure is not the step's pole but a fit through two
+       tones that the step places. Where the fit and the step disagree by
+       more than 5 %, a confirming tone at p/q of the clock nearest the
+       fit reads fc from its gain under the flat gain by the first-order
+       form, which is the −3 dB point where the tone lies on it. The
+       step's bias is measured at m = 0.8 with every bit clear at tt and
+       cold_high_rc.
+     - the same study: the step's bias is −4.6 % at tt and +8.6 % at
+       cold_high_rc. At tt the fit, 4.5 % from the step, is the figure
+       and lies 0.31 % under the −3 dB point of single tones (20.619
+       MHz); at cold_high_rc the fit lies 7.5 % under it (14.340 MHz) and
+       the confirming tone's figure 0.32 % under;
+       ``tuning-confirm`` and ``tuning-step-early`` on stand-ins;
+       spec:reach_high and spec:tuning_span
+   * - R23
+     - The op-amp's nulling resistor was three res_seg units in series,
+       two strings in parallel, so a sizing with 50.2 µm segments made it
+       about 26 kΩ instead of 1.8 kΩ, and opamp_ac gave −50 to −44 degrees
+       of phase margin at tt.
+     - high
+     - The nulling resistor is a cell of its own, res_null, of the
+       arrays' width, whose segment length the sizing solves for
+       nulling_ohms (1.8 kΩ at tt): 3.315 µm, three in series in each of
+       two strings, 1801 Ω at tt. It is drawn and passes DRC, LVS and
+       extraction with the library's other cells.
+     - ``emit-nulling-own``, ``emit-nulling-value`` (the arrays' segment
+       changed, Rz within 10 % of its target) and ``emit-nulling-short``;
+       spec:phase_margin/schematic in the sign-off run of ``doc/opamp.md``

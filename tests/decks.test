@@ -104,7 +104,7 @@ test deck-run-progress {a labelled run prints a line as each deck ends, and an u
     set quiet [atisr::ngspice::run $decks 1]
     set logs [atisr::ngspice::run $decks 2 probe]
     list [dict size $quiet] [dict size $logs] [string match "*v(a) = 1.000000e+00*" [dict get $logs [lindex $decks 1]]]
-} -output "probe: 1 of 2 decks done after *\nprobe: 2 of 2 decks done after *\n" -match glob -result {2 2 1}
+} -errorOutput "probe: 1 of 2 decks done after *\nprobe: 2 of 2 decks done after *\n" -match glob -result {2 2 1}
 
 # DECK INPUTS
 foreach {name T message} {

@@ -266,4 +266,90 @@ test emit-other-magic-pair {Magic extracts the new width of each input device fr
                >= [dict get $other_sizes opamp pair_area_um2]}]
 } -result {{0 {} 1} 1 1 1}
 
+# CLASS-AB STACKS
+# A design whose stacks carry two units against the proof block's four
+set stacked [makeDirectory emit_stacked]
+set stacked_design [variant $stacked $design_path {^dict set design stack_units .*$} {dict set design stack_units 2}]
+set stacked_build [file join $stacked build]
+exec tclsh [file join $root bin atisr] size $stacked_design -o [file join $stacked_build sw2r sizes.tcl]
+set stacked_run [atisr emit $stacked_design -o $stacked_build]
+
+# Device lines of one subcircuit of a schematic whose names start with
+# each prefix, counted
+proc counted {path subckt prefixes} {
+    set text [read_text $path]
+    if {![regexp "\n\.subckt $subckt \[^\n\]*\n(.*?)\n\.ends $subckt\n" $text -> body]} {
+        error "$path has no subcircuit $subckt"
+    }
+    lmap prefix $prefixes {
+        llength [regexp -all -inline -line "^X${prefix}\\d+ " $body]
+    }
+}
+
+test emit-stack-units {each class-AB stack has stack_units replica and stack fingers and its sink and source as many units, and the op-amp's branches move by two units a stack unit} -body {
+    set design [atisr::size::load_design $design_path]
+    set units [dict get $design stack_units]
+    set proof_read [sizes_of [file join $proof sw2r sizes.tcl]]
+    set stacked_read [sizes_of [file join $stacked_build sw2r sizes.tcl]]
+    list [lindex $stacked_run 0] $units \
+        [counted [file join $proof cells opamp.spice] opamp_class_ab {RP QP QN RN}] \
+        [counted [file join $proof cells opamp.spice] opamp_bias {S V}] \
+        [counted [file join $stacked_build cells opamp.spice] opamp_class_ab {RP QP QN RN}] \
+        [counted [file join $stacked_build cells opamp.spice] opamp_bias {S V}] \
+        [format %.1f [expr {([dict get $proof_read opamp opamp_amps] - [dict get $stacked_read opamp opamp_amps])
+            / [dict get $design iref_amps]}]]
+} -result {0 4 {4 4 4 4} {4 4} {2 2 2 2} {2 2} 4.0}
+
+# NULLING RESISTOR
+# A design held to G of at least 3/4 takes segments a third as long for
+# its arrays (3:4 and 3/1 put three in R1fb where 1:2 puts one),
+# and the nulling resistor must keep its own value in both.
+set short [makeDirectory emit_short]
+set short_design [variant $short $design_path {^dict set design gain_min .*$} {dict set design gain_min 0.75}]
+set short_build [file join $short build]
+exec tclsh [file join $root bin atisr] size $short_design -o [file join $short_build sw2r sizes.tcl]
+set short_run [atisr emit $short_design -o $short_build]
+set tech [atisr::size::load_tech $root sky130]
+
+# Rz at tt from the emitted cells: res_null's length, and the op-amp's
+# strings of res_null between pgate and cc_top.
+proc nulling_ohms {build} {
+    global design_path tech
+    set design [atisr::size::load_design $design_path]
+    set length [dict get [lindex [devices [file join $build cells res_null.spice]] 0] l]
+    set width [dict get $tech res_xhigh_po segment_width]
+    set segment [atisr::size::segment_ohms $tech [dict merge [dict get $design corners tt] {name tt}] \
+        $width $length ngspice]
+    set text [read_text [file join $build cells opamp.spice]]
+    set series [llength [regexp -all -inline -line {^xrz_1_\d+ .* res_null$} $text]]
+    set strings [llength [regexp -all -inline -line {^xrz_\d+_1 pgate .* res_null$} $text]]
+    return [expr {$segment * $series / $strings}]
+}
+
+test emit-nulling-own {with segments of another length in the arrays the nulling resistor stays within 10 % of nulling_ohms} -body {
+    set design [atisr::size::load_design $design_path]
+    set wanted [dict get $design nulling_ohms]
+    set proof_segment [dict get [lindex [devices [file join $proof cells res_seg.spice]] 0] l]
+    set short_segment [dict get [lindex [devices [file join $short_build cells res_seg.spice]] 0] l]
+    list [lindex $short_run 0] [expr {$proof_segment > 3 * $short_segment}] \
+        [expr {abs([nulling_ohms $proof] / $wanted - 1) < 0.1}] \
+        [expr {abs([nulling_ohms $short_build] / $wanted - 1) < 0.1}]
+} -result {0 1 1 1}
+
+test emit-nulling-value {a nulling resistor of 3.6 kohm doubles the length of the body} -body {
+    set design [atisr::size::load_design $design_path]
+    set doubled [dict replace $design nulling_ohms [expr {2 * [dict get $design nulling_ohms]}]]
+    set one [atisr::size::nulling $design $tech]
+    set two [atisr::size::nulling $doubled $tech]
+    set cut [dict get $tech res_xhigh_po length_cut]
+    list [expr {abs([dict get $two ohms] / [dict get $doubled nulling_ohms] - 1) < 0.002}] \
+        [expr {[dict get $two length] - $cut > 1.9 * ([dict get $one length] - $cut)}]
+} -result {1 1}
+
+test emit-nulling-short {a nulling resistor too small for its segments' heads stops the sizing} -body {
+    set design [atisr::size::load_design $design_path]
+    catch {atisr::size::nulling [dict replace $design nulling_ohms 10] $tech} message
+    set message
+} -result {atisr: a nulling resistor of 10 ohm in 3 segments and 2 strings leaves its segments no body}
+
 cleanupTests

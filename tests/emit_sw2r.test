@@ -635,9 +635,9 @@ test emit_sw2r-ports {sw2r's ports are in the order of the integrator's pin list
     ports_of [definitions $proof] sw2r
 } -result {vin vout vcm clk iref trim0 trim1 trim2 trim3 vdd vss}
 
-test emit_sw2r-res-bodies {every segment body under sw2r is on vss, the strings' and the op-amp's} -body {
+test emit_sw2r-res-bodies {every segment body under sw2r is on vss, the strings' and the op-amp's nulling resistor's} -body {
     set records [flatten [definitions $proof] sw2r]
-    set segments [of_model $records res_seg]
+    set segments [concat [of_model $records res_seg] [of_model $records res_null]]
     set bodies [of_model $records sky130_fd_pr__res_xhigh_po*]
     set total 0
     dict for {name set} [dict get [sizes_of $proof_sizes_path] resistors] {

@@ -32,6 +32,7 @@ proc variant {name args} {
 
 # THE PROOF BLOCK
 lassign [size $design_path] status output written
+set proof_output $output
 set sizes {}
 if {$written} {
     source [file join $folder sizes.tcl]
@@ -67,7 +68,7 @@ test size-gain {G lies under what the headroom allows and the two sets share it 
     }
     lassign $counts fb1 in1 fb2 in2
     set G [dict get $sizes G]
-    list [expr {$G <= [lindex [dict get $sizes gain_limit] 0] && $G >= 0.75}] [expr {$fb1 * $in2 == $fb2 * $in1}]
+    list [expr {$G <= [lindex [dict get $sizes gain_limit] 0] && $G >= 0.5}] [expr {$fb1 * $in2 == $fb2 * $in1}]
 } -result {1 1}
 
 test size-sigma {the tau-ratio sigma with the switches meets the design target at every corner} -body {
@@ -250,6 +251,26 @@ test size-cutoff-opamp {a 70 MHz op-amp at G = 0.8 lowers a 9.95 MHz cutoff to t
     list [format %.2f [expr {$fc / 1e6}]] [expr {abs($fc / $hand - 1) < 1e-9}]
 } -result {8.70 1}
 
+# The op-amp sees C plus the virtual ground's own capacitance and that of
+# the trim's open groups, so a = (C + Cvg) tau / (C wt).
+test size-cutoff-opamp-vg {0.67 pF at vg and 0.2 pF of open trim groups raise the 70 MHz op-amp's cutoff to the quadratic's root} -body {
+    set pi [expr {acos(-1)}]
+    set R [expr {1 / (2 * $pi * 3e-12 * 9.95e6)}]
+    set circuit [dict create clock 100e6 gaps {tt 0} vg 0.67e-12 vg_trim {tt 0.2e-12} \
+        resistors [list tt [list R1fb $R R1in [expr {$R / 0.8}] R2fb $R R2in [expr {$R / 0.8}]]] \
+        ron {tt 0.0} cx {tt {1 0.0 2 0.0}} cj {tt 0.0} cint {tt 3e-12} \
+        substrate {tt {R1fb 0.0 R1in 0.0 R2fb 0.0 R2in 0.0}}]
+    set fc [atisr::size::cutoff $circuit tt 0.5 70e6]
+    set tau [expr {3e-12 * $R}]
+    set wt [expr {2 * $pi * 70e6}]
+    set a [expr {(3e-12 + 0.87e-12) * $R / $wt}]
+    set b [expr {$tau + 1.8 / $wt}]
+    set p [expr {$b ** 2 - 2 * $a}]
+    set x [expr {(-$p + sqrt($p ** 2 + 4 * $a ** 2)) / (2 * $a ** 2)}]
+    set hand [expr {sqrt($x) / (2 * $pi)}]
+    list [format %.2f [expr {$fc / 1e6}]] [expr {abs($fc / $hand - 1) < 1e-9}]
+} -result {8.94 1}
+
 # WORST CORNER
 test size-worst-order {the worst pick follows the values in either order} -body {
     list [atisr::size::worst {a 1.0 b 2.0} max] [atisr::size::worst {a 2.0 b 1.0} max] \
@@ -308,12 +329,12 @@ test size-headroom-short {a headroom that leaves no gain stops the sizing and wr
 } -result {1 1 0}
 
 # PASSES
-# The proof block settles in its eighth pass.
+# The proof block settles in its seventh pass.
 test size-no-settle {a sizing allowed one pass fewer than it needs fails with its message, and one that is allowed them all settles} -body {
     set design [atisr::size::load_design $design_path]
-    list [catch {atisr::size::run $design $tech 7} message] $message \
-        [dict get [atisr::size::run $design $tech 8] choice gain]
-} -result {1 {atisr: the sizing did not settle in 7 passes} {4 5}}
+    list [catch {atisr::size::run $design $tech 6} message] $message \
+        [dict get [atisr::size::run $design $tech 7] choice gain]
+} -result {1 {atisr: the sizing did not settle in 6 passes} {1 2}}
 
 test size-passes-bad {a pass count that is not a whole number from 1 stops the sizing} -body {
     set design [atisr::size::load_design $design_path]
@@ -324,6 +345,61 @@ test size-passes-bad {a pass count that is not a whole number from 1 stops the s
     }
     set messages
 } -result {{atisr: the sizing takes a whole number of passes from 1, not "0"} {atisr: the sizing takes a whole number of passes from 1, not "ten"} {atisr: the sizing takes a whole number of passes from 1, not "2.5"}}
+
+# FEWEST SEGMENTS
+test size-segments-printed {the proof block takes G = 1/2 and R2/R1 = 3, 48 segments, and prints the count} -body {
+    list [dict get $sizes choice gain] [dict get $sizes choice ratio] [dict get $sizes segments total] \
+        [regexp -line {^segments +48, 12 a string of R1in, R1fb, R2in and R2fb, 4 strings$} $proof_output]
+} -result {{1 2} {3 1} 48 1}
+
+test size-segments-total {the printed count is the strings' series segments times the strings in parallel} -body {
+    set total 0
+    foreach key {R1fb R1in R2fb R2in} {
+        incr total [expr {[dict get $sizes resistors $key series] * [dict get $sizes resistors $key parallel]}]
+    }
+    expr {$total == [dict get $sizes segments total] && $total <= 60}
+} -result 1
+
+test size-fewest-order {of two pairs the one with fewer segments a string is taken in either order} -body {
+    set fewer {{1 2} {3 1}}
+    set more {{4 5} {9 4}}
+    list [atisr::size::fewest [list $fewer $more]] [atisr::size::fewest [list $more $fewer]] \
+        [atisr::size::string_segments {*}$fewer] [atisr::size::string_segments {*}$more]
+} -result {{{1 2} {3 1}} {{1 2} {3 1}} 12 117}
+
+test size-fewest-tie {between pairs of equal count the higher gain, then the lower ratio, is taken in either order} -body {
+    set high {{1 2} {3 1}}
+    set low {{1 3} {2 1}}
+    set steep {{1 2} {4 1}}
+    set shallow {{1 2} {3 2}}
+    list [atisr::size::string_segments {*}$high] [atisr::size::string_segments {*}$low] \
+        [atisr::size::fewest [list $low $high]] [atisr::size::fewest [list $high $low]] \
+        [atisr::size::string_segments {*}$steep] [atisr::size::string_segments {*}$shallow] \
+        [atisr::size::fewest [list $steep $shallow]] [atisr::size::fewest [list $shallow $steep]]
+} -result {12 12 {{1 2} {3 1}} {{1 2} {3 1}} 15 15 {{1 2} {3 2}} {{1 2} {3 2}}}
+
+test size-fewest-empty {a choice among no pairs fails} -body {
+    catch {atisr::size::fewest {}} message
+    set message
+} -result {atisr: no fractions of G and R2/R1 to choose from}
+
+# A ratio just past the span's need drops 3/1, and the next fewest pair
+# with G = 1/2 is taken.
+test size-fractions-span {a span that needs R2/R1 just past 3 leaves out 3/1, and one just under keeps it} -body {
+    set past [atisr::size::fewest [atisr::size::fraction_pairs 0.5 0.81 3.0001 4.0]]
+    set under [atisr::size::fewest [atisr::size::fraction_pairs 0.5 0.81 2.9999 4.0]]
+    list $past $under
+} -result {{{1 2} {4 1}} {{1 2} {3 1}}}
+
+test size-fractions-gain {a headroom just under 1/2 leaves no gain, and the gain limits hold at their ends} -body {
+    list [llength [atisr::size::fraction_pairs 0.5 0.4999 2.0 4.0]] \
+        [lsort -unique [lmap pair [atisr::size::fraction_pairs 0.5 0.81 2.0 4.0] {
+            lassign [lindex $pair 0] fb in
+            expr {$fb >= 0.5 * $in && $fb <= 0.81 * $in}
+        }]] \
+        [expr {{{4 5} {2 1}} in [atisr::size::fraction_pairs 0.5 0.8 2.0 4.0]}] \
+        [expr {{{4 5} {2 1}} in [atisr::size::fraction_pairs 0.5 0.7999 2.0 4.0]}]
+} -result {0 1 1 0}
 
 # BAD INPUTS
 foreach {name changes message} {
@@ -353,6 +429,7 @@ foreach {name changes message} {
     device-w    {{^(    float_n  \{device nfet_01v8_lvt w )8 } {\1eight }} {atisr: opamp_devices float_n w "eight" is not a number}
     nulling     {{^dict set design nulling_segments .*$} {dict set design nulling_segments 1.5}} {atisr: nulling_segments = 1.5 must be a whole number}
     floating    {{^dict set design float_units .*$} {dict set design float_units 1.5}} {atisr: float_units = 1.5 must be a whole number}
+    stack       {{^dict set design stack_units .*$} {dict set design stack_units 2.5}} {atisr: stack_units = 2.5 must be a whole number}
     no-iref     {{^dict set design iref_amps .*$} {}} {atisr: the design file * has no iref_amps}
 } {
     test size-bad-$name "a bad design ($name) stops the sizing with a message and writes nothing" -body {

@@ -148,6 +148,11 @@ namespace eval atisr::emit {
             ".ends feedback"
 
         # COPIES
+        # Each copy starts from nodesets on its output, vg, the x nodes,
+        # the trim groups' top plates and four of the op-amp's nets. With
+        # the output and vg alone, the copy with S2 closed at the nominal
+        # code settled at tt with its output 18 mV above ground and no
+        # unity crossing (signoff sim of 2026-12-25).
         set codes [list [dict get $sizes trim nominal] [expr {(1 << $bits) - 1}]]
         set copies {}
         foreach code $codes {
@@ -163,13 +168,19 @@ namespace eval atisr::emit {
                     "iinj$suffix 0 vg$suffix dc 0 ac 0" \
                     "vsignal$suffix vin$suffix cm dc 0 ac 0" \
                     "xfeedback$suffix out$suffix vg$suffix vin$suffix cm vdd [join $nodes] feedback" \
-                    ".nodeset v(out$suffix)={vdd/2} v(vg$suffix)={vdd/2}"
+                    ".nodeset [join [lmap {net value} [copy_nodesets $sizes $suffix] {format "v(%s)=%s" $net $value}]]"
             }
         }
 
         # CONTROL
+        # The line after the first analysis reads every net that a nodeset
+        # names, so a missing one fails the run.
         set sweep "ac dec 20 1k 3g"
-        lappend lines ".control" "set num_threads=1" $sweep
+        set read {}
+        foreach {suffix code phase} $copies {
+            lappend read {*}[lmap {net value} [copy_nodesets $sizes $suffix] {format "v(%s)" $net}]
+        }
+        lappend lines ".control" "set num_threads=1" $sweep "let started = [join $read { + }]"
         foreach {suffix code phase} $copies {
             lappend lines "alter @vinj$suffix\[acmag\]=0" "alter @iinj$suffix\[acmag\]=1"
         }
@@ -191,5 +202,15 @@ namespace eval atisr::emit {
         }
         lappend lines ".endc" ".end"
         return "[join $lines \n]\n"
+    }
+
+    # Nodesets of one copy of the op-amp and its feedback, by suffix
+    proc copy_nodesets {sizes suffix} {
+        set nets [list out$suffix {{vdd/2}} vg$suffix {{vdd/2}} xfeedback$suffix.x1 {{vdd/2}} \
+            xfeedback$suffix.x2 {{vdd/2}}]
+        for {set bit 0} {$bit < [dict get $sizes trim bits]} {incr bit} {
+            lappend nets xfeedback$suffix.top$bit {{vdd/2}}
+        }
+        return [concat $nets [amp_nodesets xdut$suffix]]
     }
 }

@@ -11,7 +11,7 @@ namespace eval atisr::size {
         corners crossings trim_bits trim_step_max trim_zero_hz
         cc_farads offset_3sigma_mv mirror_gm_ratio class_ab_margin iref_amps
         output_quiescent_amps phase_logic_amps top_source_ratio nulling_segments
-        nulling_strings float_units opamp_devices pair_length_um pair_fingers
+        nulling_strings nulling_ohms float_units stack_units opamp_devices pair_length_um pair_fingers
         logic_unit delay_stages driver_taper cutoff_gbw_hz
     }
     variable corner_keys {process vdd temp res cap}
@@ -51,7 +51,7 @@ namespace eval atisr::size {
                 trim_bits trim_zero_hz
                 cc_farads offset_3sigma_mv mirror_gm_ratio class_ab_margin iref_amps
                 output_quiescent_amps phase_logic_amps top_source_ratio nulling_segments
-                nulling_strings float_units pair_length_um pair_fingers driver_taper} {
+                nulling_strings nulling_ohms float_units stack_units pair_length_um pair_fingers driver_taper} {
             atisr::ramp::check $key [dict get $design $key]
         }
         foreach key {switch_p_fraction tau_switch_fraction trim_step_max} {
@@ -65,7 +65,7 @@ namespace eval atisr::size {
         if {$fingers != round($fingers)} {
             error "atisr: pair_fingers = $fingers must be a whole number"
         }
-        foreach key {nulling_segments nulling_strings float_units} {
+        foreach key {nulling_segments nulling_strings float_units stack_units} {
             set count [dict get $design $key]
             if {$count != round($count)} {
                 error "atisr: $key = $count must be a whole number"

@@ -87,9 +87,12 @@ namespace eval atisr::emit {
     proc leaf_layouts {design sizes} {
         set side [number [dict get $sizes C side_um]]
         set pair [pair_size $design $sizes]
+        set nulling [dict get $sizes opamp devices nulling]
         return [dict create \
             res_seg [dict create width [number [dict get $sizes segment width]] \
                 length [number [dict get $sizes segment length]]] \
+            res_null [dict create width [number [dict get $nulling width]] \
+                length [number [dict get $nulling length]]] \
             mim_unit [dict create width $side length $side] \
             pair [dict create width [dict get $pair finger_width] \
                 length [dict get $pair length] fingers [dict get $pair fingers]]]
@@ -99,16 +102,18 @@ namespace eval atisr::emit {
         set cells [leaf_layouts $design $sizes]
         set files [dict create]
 
-        # RESISTOR SEGMENT
+        # RESISTOR SEGMENTS
         # The device length is the one Magic extracts, extract_add longer
-        # than the painted body.
-        dict with cells res_seg {}
-        set model sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $width]]
-        dict set files cells/res_seg.spice [join [list \
-            "* res_xhigh_po segment, $width um wide and $length um long, body on the substrate" \
-            ".subckt res_seg r0 r1 b" \
-            "XR0 r0 r1 b $model l=$length" \
-            ".ends res_seg"] \n]\n
+        # than the painted body. res_null is the op-amp's nulling resistor.
+        foreach {cell what} {res_seg "res_xhigh_po segment" res_null "nulling resistor segment"} {
+            dict with cells $cell {}
+            set model sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $width]]
+            dict set files cells/$cell.spice [join [list \
+                "* $what, $width um wide and $length um long, body on the substrate" \
+                ".subckt $cell r0 r1 b" \
+                "XR0 r0 r1 b $model l=$length" \
+                ".ends $cell"] \n]\n
+        }
 
         # MIM UNIT
         dict with cells mim_unit {}

@@ -59,10 +59,11 @@ namespace eval atisr::emit {
         lappend lines {*}[kit_lines FP [dict get $counts floating] ngate bias_p pgate vdd $float_p]
         lappend lines {*}[kit_lines FN [dict get $counts floating] pgate bias_n ngate vss $float_n]
         lappend lines "* stacks that set the quiescent current"
-        lappend lines {*}[kit_lines RP 1 stack_p stack_p vdd vdd $driver_p_replica]
-        lappend lines {*}[kit_lines QP 1 bias_p bias_p stack_p vdd $float_p]
-        lappend lines {*}[kit_lines QN 1 bias_n bias_n stack_n vss $float_n]
-        lappend lines {*}[kit_lines RN 1 stack_n stack_n vss vss $driver_n_replica]
+        set stack [dict get $counts stack]
+        lappend lines {*}[kit_lines RP $stack stack_p stack_p vdd vdd $driver_p_replica]
+        lappend lines {*}[kit_lines QP $stack bias_p bias_p stack_p vdd $float_p]
+        lappend lines {*}[kit_lines QN $stack bias_n bias_n stack_n vss $float_n]
+        lappend lines {*}[kit_lines RN $stack stack_n stack_n vss vss $driver_n_replica]
         lappend blocks [subckt opamp_class_ab "pgate ngate bias_p bias_n vdd vss" $lines]
 
         # OUTPUT STAGE
@@ -83,7 +84,8 @@ namespace eval atisr::emit {
         }
         set lines [lmap line [split [string trim $lines] \n] {string trim $line}]
         lappend lines "* nulling resistor and Cc"
-        lappend lines {*}[string_lines rz pgate cc_top $nulling_segments $nulling_strings res_seg vss]
+        lappend lines {*}[string_lines rz pgate cc_top [dict get $nulling segments] \
+            [dict get $nulling strings] res_null vss]
         for {set index 1} {$index <= $cc_units} {incr index} {
             lappend lines "xcc$index cc_top out mim_unit"
         }

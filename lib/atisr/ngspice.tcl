@@ -95,9 +95,9 @@ namespace eval atisr::ngspice {
         incr done
         lset progress 1 $done
         if {$label ne ""} {
-            puts [format "%s: %d of %d decks done after %.1f min" $label $done $count \
+            puts stderr [format "%s: %d of %d decks done after %.1f min" $label $done $count \
                 [expr {([clock milliseconds] - $started) / 60000.0}]]
-            flush stdout
+            flush stderr
         }
     }
 

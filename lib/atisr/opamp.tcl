@@ -132,11 +132,14 @@ namespace eval atisr::size {
         dict set devices top [dict merge [dict get $given unit_p] [list fingers 1 \
             w [format %.2f [expr {[dict get $given unit_p w] * [dict get $design top_source_ratio]}]]]]
         set floating [dict get $design float_units]
+        set stack [dict get $design stack_units]
         dict set devices counts [dict create tail $tail_units bottom [expr {2 * $floating}] \
-            top [expr {2 * $floating}] sink 1 source 1 reference 1 floating $floating]
+            top [expr {2 * $floating}] sink $stack source $stack reference 1 floating $floating \
+            stack $stack]
 
         # CLASS-AB CONTROL AND OUTPUT
-        # The replicas carry one unit and the drivers the quiescent count.
+        # Each replica finger carries one unit, a stack stack_units of them,
+        # and the drivers the quiescent count.
         foreach name {float_p float_n} {
             dict set devices $name [dict merge [dict get $given $name] {fingers 1}]
         }
@@ -154,6 +157,27 @@ namespace eval atisr::size {
         dict set devices iref_amps $unit
 
         return $devices
+    }
+
+    # NULLING RESISTOR
+    # Strings of segments of the arrays' width, each segment as long as
+    # the value at tt asks. A segment is linear in its length.
+    proc nulling {design tech} {
+        set width [dict get $tech res_xhigh_po segment_width]
+        set series [dict get $design nulling_segments]
+        set parallel [dict get $design nulling_strings]
+        set corner [dict merge [dict get $design corners tt] {name tt}]
+        set short [segment_ohms $tech $corner $width 1.0 ngspice]
+        set long [segment_ohms $tech $corner $width 2.0 ngspice]
+        set wanted [expr {[dict get $design nulling_ohms] * $parallel / $series}]
+        set length [expr {1.0 + ($wanted - $short) / ($long - $short)}]
+        set length [expr {round($length / 0.005) * 0.005}]
+        if {$length <= [dict get $tech res_xhigh_po extract_add]} {
+            error [format "atisr: a nulling resistor of %g ohm in %d segments and %d strings leaves its segments no body" \
+                [dict get $design nulling_ohms] $series $parallel]
+        }
+        return [dict create segments $series strings $parallel width $width length $length \
+            ohms [expr {[segment_ohms $tech $corner $width $length ngspice] * $series / $parallel}]]
     }
 
     # OP-AMP
@@ -217,8 +241,7 @@ namespace eval atisr::size {
         set unit_farads [expr {[dict get $tech cap_mim_m3_1 f_per_um2 nom]
                                * ($side + [dict get $tech cap_mim_m3_1 side_add nom]) ** 2}]
         dict set devices cc_units [expr {max(1, round($cc / $unit_farads))}]
-        dict set devices nulling_segments [dict get $design nulling_segments]
-        dict set devices nulling_strings [dict get $design nulling_strings]
+        dict set devices nulling [nulling $design $tech]
         set counts [dict get $devices counts]
         set branches [expr {1 + [dict get $counts tail] + [dict get $counts reference]
                             + [dict get $counts top] * [dict get $design top_source_ratio]

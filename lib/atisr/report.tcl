@@ -18,6 +18,9 @@ namespace eval atisr::size {
         dict set result ratio [expr {double($s) / $q}]
         dict set result segment [dict create width $width length $length \
             body_length [expr {$length - [dict get $tech res_xhigh_po extract_add]}]]
+        set string [string_segments [dict get $choice gain] [dict get $choice ratio]]
+        dict set result segments [dict create string $string parallel $parallel \
+            total [expr {$string * $parallel}]]
 
         set ngspice [circuit $design $tech $choice ngspice]
         set silicon [circuit $design $tech $choice silicon]
@@ -101,6 +104,8 @@ namespace eval atisr::size {
         lappend lines [format "G           %.3f (%s segments fb:in), headroom allows %.3f at %s" \
             $G [join [dict get $result choice gain] :] $gain_max $limiting]
         lappend lines [format "R2/R1       %.3f (%s)" [dict get $result ratio] [join [dict get $result choice ratio] /]]
+        lappend lines [format "segments    %d, %d a string of R1in, R1fb, R2in and R2fb, %d strings" \
+            [dict get $result segments total] [dict get $result segments string] [dict get $result segments parallel]]
         lappend lines [format "segment     res_xhigh_po w = %.2f um, l = %.3f um (body %.3f um)" \
             [dict get $result segment width] [dict get $result segment length] [dict get $result segment body_length]]
         set trim [dict get $result trim]

@@ -2,13 +2,12 @@ namespace eval atisr::runner {
 
     # TUNING BENCH
     # signoff runs this once a corner with the corner's models and
-    # parameters in SIGNOFF_HEADER and the cells in SIGNOFF_NETLIST. Each
-    # case deck of the folder runs in an ngspice of its own under
-    # SIGNOFF_DIR, all at once, because one case took 7 to 11 CPU minutes
-    # and five in a row would hold a corner for most of an hour. Every
-    # case must print its fc_<case>_mhz once, or nothing is printed and
-    # the command fails.
-    proc tuning {folder {environment {}}} {
+    # parameters in SIGNOFF_HEADER and the cells in SIGNOFF_NETLIST, and
+    # runs the corners side by side, so the case decks of the folder run
+    # one after another, each in an ngspice of its own under SIGNOFF_DIR.
+    # Every case must print its fc_<case>_mhz once, or nothing is printed
+    # and the command fails. A line on stderr marks each case's end.
+    proc tuning {folder {environment {}} {jobs 1}} {
         if {$environment eq ""} {
             set environment [array get ::env]
         }
@@ -48,7 +47,7 @@ namespace eval atisr::runner {
             lappend decks $deck
         }
         # Every case's log is written before any failure is reported.
-        set failed [catch {atisr::ngspice::run $decks [llength $decks]} logs]
+        set failed [catch {atisr::ngspice::run $decks $jobs tuning} logs]
         if {$failed} {
             set logs $atisr::ngspice::logs
         }
@@ -83,6 +82,10 @@ namespace eval atisr::runner {
         set figure fc_${name}_mhz
         if {[string trim $log] eq ""} {
             error "the $name case left no output"
+        }
+        # ngspice only warns of a nodeset on a net that does not exist
+        if {[regexp -line {^.*Nodeset on non-existent node.*$} $log line]} {
+            error "the $name case starts from a nodeset on a missing net: [string trim $line]"
         }
         if {[llength [regexp -all -inline -line "^\\s*$figure\\s*=" $log]] > 1} {
             error "the $name case printed $figure more than once"

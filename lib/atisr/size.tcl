@@ -18,35 +18,77 @@ namespace eval atisr::size {
         return $chosen
     }
 
-    # Fraction s/q (q up to 4) at or above value. Of those within 10 % of
-    # value the one with the fewest segments is taken, because every
-    # segment adds two heads.
-    proc ratio_above {value} {
-        set best {}
-        set fewest {}
-        for {set q 1} {$q <= 4} {incr q} {
-            set s [expr {int(ceil($value * $q - 1e-9))}]
-            if {$best eq "" || $s * [lindex $best 1] < [lindex $best 0] * $q} {
-                set best [list $s $q]
-            }
-            if {$s <= 1.1 * $value * $q && ($fewest eq "" || $s + $q < [tcl::mathop::+ {*}$fewest])} {
-                set fewest [list $s $q]
-            }
-        }
-        return [expr {$fewest ne "" ? $fewest : $best}]
+    # FRACTIONS OF G AND R2/R1
+    # G = fb/in (in up to 8) and R2/R1 = s/q (q up to 4) are whole counts
+    # of one segment. A string of the four resistors holds
+    # (fb + in)(s + q) segments, and every segment costs simulation time
+    # and adds its heads and substrate to the x nodes, so the pair with
+    # the fewest is taken. Ties go to the higher gain, then to the lower
+    # ratio.
+    proc string_segments {gain ratio} {
+        lassign $gain fb in
+        lassign $ratio s q
+        return [expr {($fb + $in) * ($s + $q)}]
     }
 
-    # Largest fraction fb/in at or below value, in up to 8.
-    proc gain_below {value} {
+    proc fewest {pairs} {
         set best {}
-        for {set in 1} {$in <= 8} {incr in} {
-            set fb [expr {min($in, int(floor($value * $in + 1e-9)))}]
-            if {$fb < 1} continue
-            if {$best eq "" || $fb * [lindex $best 1] > [lindex $best 0] * $in} {
-                set best [list $fb $in]
+        foreach pair $pairs {
+            lassign $pair gain ratio
+            if {$best eq ""} {
+                set best $pair
+                continue
+            }
+            lassign $best best_gain best_ratio
+            set count [string_segments $gain $ratio]
+            set best_count [string_segments $best_gain $best_ratio]
+            set higher [expr {[lindex $gain 0] * [lindex $best_gain 1] - [lindex $best_gain 0] * [lindex $gain 1]}]
+            set lower [expr {[lindex $ratio 0] * [lindex $best_ratio 1] - [lindex $best_ratio 0] * [lindex $ratio 1]}]
+            if {$count < $best_count || ($count == $best_count
+                    && ($higher > 0 || ($higher == 0 && $lower < 0)))} {
+                set best $pair
             }
         }
+        if {$best eq ""} {
+            error "atisr: no fractions of G and R2/R1 to choose from"
+        }
         return $best
+    }
+
+    proc gcd {a b} {
+        while {$b} {
+            lassign [list $b [expr {$a % $b}]] a b
+        }
+        return $a
+    }
+
+    # Every pair in lowest terms with gain_min <= G <= gain_max and
+    # ratio_min <= R2/R1 <= ratio_max.
+    proc fraction_pairs {gain_min gain_max ratio_min ratio_max} {
+        set gains {}
+        for {set in 1} {$in <= 8} {incr in} {
+            for {set fb 1} {$fb <= $in} {incr fb} {
+                if {[gcd $fb $in] == 1 && $fb >= $gain_min * $in - 1e-9
+                        && $fb <= $gain_max * $in + 1e-9} {
+                    lappend gains [list $fb $in]
+                }
+            }
+        }
+        set ratios {}
+        for {set q 1} {$q <= 4} {incr q} {
+            for {set s [expr {$q + 1}]} {$s <= $ratio_max * $q + 1e-9} {incr s} {
+                if {[gcd $s $q] == 1 && $s >= $ratio_min * $q - 1e-9} {
+                    lappend ratios [list $s $q]
+                }
+            }
+        }
+        set pairs {}
+        foreach gain $gains {
+            foreach ratio $ratios {
+                lappend pairs [list $gain $ratio]
+            }
+        }
+        return $pairs
     }
 
     # LIMITS
@@ -213,14 +255,7 @@ namespace eval atisr::size {
                     set high $r
                 }
             }
-            # Each of the ratio and the gain moves the segment count, and so
-            # the heads' and the substrate's share, which moves the others.
-            # Once the passes repeat, the strings, the switch and the ratio
-            # may only rise and the gain only fall.
-            set ratio [ratio_above $high]
-            if {!$damped || [lindex $ratio 0] * $q > $s * [lindex $ratio 1]} {
-                dict set choice ratio $ratio
-            }
+            set ratio_min $high
 
             # GAIN FOR THE OUTPUT HEADROOM
             set allowed [dict create]
@@ -235,11 +270,27 @@ namespace eval atisr::size {
                 dict set allowed $key [expr {($vdd / 2 - [dict get $design headroom]) / ($amplitude * $response)}]
             }
             set limit [gain_floor $allowed [dict get $design gain_min]]
-            set gain [gain_below [lindex $limit 0]]
-            if {!$damped || [lindex $gain 0] * $in < $fb * [lindex $gain 1]} {
-                dict set choice gain $gain
-            }
             dict set choice gain_limit $limit
+
+            # FEWEST SEGMENTS
+            # Each of the ratio and the gain moves the segment count, and so
+            # the heads' and the substrate's share, which moves the others.
+            # Once the passes repeat, a pair is only taken for one that no
+            # longer meets the span or the headroom.
+            set pairs [fraction_pairs [dict get $design gain_min] [lindex $limit 0] \
+                $ratio_min [dict get $design ratio_max]]
+            if {[llength $pairs] == 0} {
+                # A span out of reach takes the largest ratio here and
+                # fails once the rest has settled.
+                set pairs [fraction_pairs [dict get $design gain_min] [lindex $limit 0] \
+                    [dict get $design ratio_max] [dict get $design ratio_max]]
+            }
+            set current [list [dict get $choice gain] [dict get $choice ratio]]
+            if {!$damped || $current ni $pairs} {
+                lassign [fewest $pairs] gain ratio
+                dict set choice gain $gain
+                dict set choice ratio $ratio
+            }
 
             # TRIM FOR THE SPREAD OF THE CUTOFF
             # The trim is chosen only once the rest has settled, because it

@@ -7,15 +7,7 @@ set study fc_method
 set study_dir [file dirname [file normalize [info script]]]
 source [file join [file dirname $study_dir] study.tcl]
 source [file join $root tests cases sw2r_fc.tcl]
-set jobs 3
-if {[llength $argv] == 2 && [lindex $argv 0] eq "-jobs"} {
-    set jobs [lindex $argv 1]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        fail "-jobs takes a whole number of at least 1, not \"$jobs\""
-    }
-} elseif {[llength $argv] != 0} {
-    fail "usage: run.tcl ?-jobs N?"
-}
+set jobs [jobs_argument $argv 3]
 
 # SIZES
 file mkdir $run_root

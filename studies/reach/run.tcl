@@ -334,8 +334,8 @@ lappend lines "" "Transient with ideal switches and op-amp, against 1/(2 pi Reff
 lappend lines "" "| Corner | m | Code | G fit | fc transient (MHz) | fc hand (MHz) | fc plain R (MHz) | R1fb (kohm) | R2fb (kohm) | C (pF) |"
 lappend lines "|---|---|---|---|---|---|---|---|---|---|"
 lappend lines {*}$rows
-lappend lines "" "Cutoff that atisr size predicts at the same points, with its switches and a\
-    [format %g [expr {[dict get $design gbw_hz]/1e6}]] MHz op-amp"
+lappend lines "" "Cutoff that atisr size predicts at the same points, with its switches and an\
+    [atisr::size::opamp_words $design]"
 lappend lines "" "| Corner | m | Code | ngspice model (MHz) | silicon model (MHz) | silicon / ngspice |"
 lappend lines "|---|---|---|---|---|---|"
 lappend lines {*}$predictions

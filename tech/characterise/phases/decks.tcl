@@ -111,7 +111,7 @@ namespace eval phases {
         variable vg_hz
         set lines [head "* virtual-ground capacitance at [dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C, switches $state" \
             $pdk $corner]
-        lappend lines {*}[include_cells $cells {res_seg mim_unit pair opamp tgate}]
+        lappend lines {*}[include_cells $cells {res_seg res_null mim_unit pair opamp tgate}]
         lappend lines \
             "vsupply vdd 0 {vdd}" \
             "vmid mid 0 {vdd/2}" \

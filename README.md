@@ -2,7 +2,7 @@
 
 Atisr sizes switched-resistor lossy integrators whose time constant is set by the duty cycle of a clock. We prove it on a single-ended Switched-2R integrator on SKY130, drawn by our own Magic Tcl and signed off with `signoff`.
 
-The ramp engine is coded and its ideal-switch decks match the paper's simulations. The tool sizes the integrator's gain, resistors, switches, C and its 4-bit trim over five corners and the crossings of the ranges, and the op-amp's slew need, tail, output-stage current, matching areas and supply. The resistor segment, the MiM unit and the guarded input pair are drawn at the sizes that the tool gives, with schematics that it writes from the same sizes, and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The tool also writes the op-amp's schematic and its two benches (`opamp_ac` and `offset`), and the op-amp meets its DC gain, phase margin and offset rows on the schematic at their corners (`doc/opamp.md`). It writes the whole integrator's schematic (switches, trim, phase generator, resistor and MiM arrays, op-amp) and its time-constant and tuning benches, which hold the tuning rows on the schematic (`doc/integrator.md`). No cell above the leaf cells is drawn yet, the two-tone bench is not written, and every open item stands in `signoff/pending`.
+The ramp engine is coded and its ideal-switch decks match the paper's simulations. The tool sizes the integrator's gain, resistors, switches, C and its 4-bit trim over five corners and the crossings of the ranges, and the op-amp's slew need, tail, output-stage current, matching areas and supply. The resistor segment, the op-amp's nulling resistor, the MiM unit and the guarded input pair are drawn at the sizes that the tool gives, with schematics that it writes from the same sizes, and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The tool also writes the op-amp's schematic and its two benches (`opamp_ac` and `offset`), and the op-amp meets its DC gain, phase margin and offset rows on the schematic at their corners (`doc/opamp.md`). It writes the whole integrator's schematic (switches, trim, phase generator, resistor and MiM arrays, op-amp) and its time-constant and tuning benches, which hold the tuning rows on the schematic (`doc/integrator.md`). No cell above the leaf cells is drawn yet, the two-tone bench is not written, and every open item stands in `signoff/pending`.
 
 ## Commands
 
@@ -26,9 +26,9 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `bin/atisr table1` | the math column of Table I of the paper, exact and at the paper's precision |
 | `bin/atisr deck table1 DIR` | writes the ideal-switch ngspice decks of the Table I conditions into DIR |
 | `bin/atisr deck run DIR` | runs those decks and prints their slopes against the engine, and fails naming each slope that lies more than 0.1 % from it |
-| `bin/atisr size DESIGN [-o SIZES]` | sizes G, the resistor sets, C, its trim and the switches, prints the predicted cutoff and span at every corner with the terms of the cutoff, the trim table, each corner's code and the op-amp's currents, and writes `build/NAME/sizes.tcl` |
+| `bin/atisr size DESIGN [-o SIZES]` | sizes G, the resistor sets (taking the fractions with the fewest kit segments), C, its trim and the switches, prints the segment count, the predicted cutoff and span at every corner with the terms of the cutoff, the trim table, each corner's code and the op-amp's currents, and writes `build/NAME/sizes.tcl` |
 | `bin/atisr emit DESIGN [-o DIR]` | reads `DIR/NAME/sizes.tcl` (DIR is `build` by default) and writes from it the schematics `DIR/cells/CELL.spice` (the leaf cells, the op-amp and the integrator with its switches, trim, phase generator and arrays), the benches `DIR/benches/BENCH.sp` (and the tuning bench's case decks in `DIR/benches/tuning/`) and the drawing sizes of every cell, `DIR/NAME/layout.tcl`. A missing or unreadable sizes file, or one written from another design, stops it before it writes anything |
-| `bin/atisr bench tuning DIR` | the tuning bench's command, which signoff runs at each corner: it runs every case deck of DIR in an ngspice of its own with the corner's header and cells (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`), all at once, and prints `fc_CASE_mhz` for each case and the span. A failed case fails it and prints no figure |
+| `bin/atisr bench tuning DIR` | the tuning bench's command, which signoff runs at each corner: it runs every case deck of DIR in an ngspice of its own with the corner's header and cells (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`), one after another, since signoff runs the corners side by side, and prints `fc_CASE_mhz` for each case and the span. A failed case fails it and prints no figure |
 | `bin/atisr [CMD] --help`, `bin/atisr --version` | the usage of every command or of one, and the version |
 
 Values take SPICE suffixes (`10n`, `3p`, `2.5k`). A value that is not finite or that underflows (`1e400`, `1e-400`) stops the command with its name. The analysis and its findings on the paper's printed forms are in `doc/ramp_analysis.md`, and the sizing in `doc/sizing.md`.

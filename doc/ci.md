@@ -42,6 +42,17 @@ Tests, one file at a time, each running its own ngspice decks in parallel:
 
 Three files of switched transients of the schematic integrator take 833 s, and `opamp_bench.test` takes 304 s, most of it in one run of the `opamp_ac` bench at tt (six copies of the op-amp with its feedback, two AC sweeps). The first recorded run, of commit 02fbaea, took 1020 s in all, with 1004 s of tests and 5 s of sign-off.
 
+## One tuning case, before and after the segment count
+
+The issue "Fewer resistor segments and a short, robust tuning bench" asked that one tuning case at tt take at most a tenth of the CPU time it took before, measured side by side. On 2026-12-25 from 05:13 UTC the tt mid case of commit 6e0af5b (G = 0.8, R2/R1 = 7/3, 468 segments of 4.07 µm, the bench of nine periods and tones at 5 and 20 MHz) and the same case of the work tree (G = 1/2, R2/R1 = 3, 48 segments of 50.225 µm, the bench of a step and two tones near the cutoff) ran at the same time on this 8-core machine, each in an ngspice of its own with signoff's tt header and `.spiceinit`, timed by `/usr/bin/time -v`. The signoff sim of the tuning bench at five corners ran beside them, and a study of two decks at a time joined it for the old case's last five minutes.
+
+| Case | User CPU (s) | System (s) | Wall | Peak memory (MB) | fc_mid (MHz) |
+|---|---|---|---|---|---|
+| 468 segments, commit 6e0af5b | 602.3 | 0.95 | 10 min 9 s | 436 | 10.222 |
+| 48 segments, this change | 50.4 | 0.84 | 55 s | 378 | 10.359 |
+
+The new case took 8.4 % of the old one's CPU time. The bench changed after this run (the step's early ratio, the confirming tone, the DC sweep to 20 mV and the op-amp's stacks of four units), none of which adds a transient to the tt mid case: in the study "Second methods for the tuning bench's cutoff" the same case took 32.5 s of CPU. The old case settled on this host and read 10.222 MHz, while on the host of the issue it had fallen back on ngspice's transient operating point and printed "not settled".
+
 ## The fc and slew decks
 
 Before commit 02fbaea, `tests/fc.test` ran a 1 MHz and a 20 MHz tone of 10 mV in decks of their own at each of three duty cycles, and `tests/slew.test` took the largest slope over a whole 1 µs beat of the two tones after a 200 ns settle. Now fc runs both tones in one deck a duty cycle (2 and 20 MHz at 50 mV, 1.15 µs) and slew shifts the tones to rise together at 300 ns and looks 150 ns either side of it (0.45 µs). `studies/fc_method` shows that the new fc decks give the old method's figure within 0.05 % once the old decks' numerical error is taken out, and the slew figures moved by at most 0.4 % (`doc/sizing.md`).

@@ -20,16 +20,16 @@ The op-amp is a two-stage Miller amplifier with a class-AB output. `atisr emit` 
 | `opamp_mirror` | the pfet_01v8 mirror, 137 µm² a device at L = 2 µm, its diode on the inn side |
 | `opamp_class_ab` | the floating pfet and nfet between the two driver gates, and the two stacks of replicas that set their gate voltages |
 | `opamp_output` | the pfet_01v8_lvt and nfet_01v8 drivers |
-| top level | Cc of MiM units and the nulling resistor of res_seg segments, from pgate to out |
+| top level | Cc of MiM units and the nulling resistor of res_null segments, from pgate to out |
 
-Every current is a whole number of iref units, and every finger and unit is a repeated instance. The pair, the mirror and the tail follow the sizing's offset target and gain-bandwidth. The quiescent current of the drivers is set by the ratio of each driver to its replica in the stacks (30 units, 300 µA).
+Every current is a whole number of iref units, and every finger and unit is a repeated instance. The pair, the mirror and the tail follow the sizing's offset target and gain-bandwidth. The quiescent current of the drivers is set by the ratio of each driver to its replica in the stacks (30 units, 300 µA). Each stack carries four units through four replica fingers and four fingers of the floating pair's device, at their current density, because with one unit the mismatch of its small devices moved the integrator's tau1 past the tau-ratio row (`doc/sizing.md`).
 
 The design choices that are not plain from the plan are below. Their figures for other variants come from runs made while sizing and not kept: the uncascoded gain and the first systematic offset from a scratch deck with plain resistors for the sets, and the margins from `signoff sim signoff/sw2r.toml opamp_ac --schematic` on changed copies of the design.
 
 - The pair is cascoded, because with the output loaded by R1fb on the virtual ground, the other set, 10 kΩ and 1 pF (about 2 kΩ in all), an uncascoded first stage at L = 1 µm gave 57.7 dB at tt. The cascodes are low-threshold devices with their gates on inp, so the pair's drains sit a cascode Vgs below vcm and the pair keeps about 0.12 to 0.2 V of vds at every corner. This holds only while inp stays at vcm, which the integrator guarantees.
 - The mirror's output side sits at the driver's Vsg (0.3 to 0.7 V below vdd) and its diode side at its own (1.1 to 1.3 V). That difference and the top sources' own vds left 1.5 to 1.9 mV of systematic offset in the first schematic. The top sources are drawn 6 % wider than their units to take it up (`top_source_ratio`).
 - The drivers are short (L = 0.42 µm for the pfet, 0.25 µm for the nfet), because the gate capacitance of longer drivers on pgate and ngate set the poles that limited the phase margin to about 40 degrees at the cold corners. The shorter nfet costs about 0.4 dB of gain.
-- The nulling resistor is three segments in series in each of two strings (about 2.2 kΩ at tt). One segment left 37 degrees at the cold corner, and two in series left 15 degrees at cold_high_rc, where the resistor's pole with the pgate capacitance falls near the crossing.
+- The nulling resistor is a cell of its own, `res_null`, three res_xhigh_po segments in series in each of two strings, whose length the sizing solves for `nulling_ohms` (1.8 kΩ at tt, 3.315 µm a segment). It was first built of the arrays' own segment, which was harmless at 4 µm segments but made it about 26 kΩ once the arrays took 50.2 µm segments, and the phase margin then went negative (design review, R23). With the arrays' segment at 4 µm, one segment had left 37 degrees at the cold corner, and two in series 15 degrees at cold_high_rc, where the resistor's pole with the pgate capacitance falls near the crossing.
 - Every MOS device carries its drain and source diffusion (`ad`, `as`, `pd`, `ps`, drawn 0.29 µm long as in the switch characterisation). Without them the kit's models have no junctions, and some states of the AC bench settled at a false operating point with out a volt past a rail.
 
 ## Benches
@@ -40,19 +40,19 @@ The design choices that are not plain from the plan are below. Their figures for
 
 ## Results on the schematic
 
-From `signoff run signoff/sw2r.toml` on 2026-12-24 from 21:37 UTC, on the working tree of the integrator's schematic before it was committed (the same run as in `doc/integrator.md`). The MiM unit is now 9.245 µm a side, so Cc is six units, and the trim has 11 fixed units and groups of 1, 2, 4 and 8. The DC gain is the lower of the S1 and S2 states, and the margin the least of the six states.
+From `signoff sim signoff/sw2r.toml opamp_ac --schematic` and `... offset --schematic` of 2026-12-25 (07:10 to 07:15 UTC, on the work tree that this note came with): 48 segments of 50.225 µm in the arrays that load the op-amp, the nulling resistor's own cell, and the class-AB stacks carrying four units each. Cc is 11 MiM units of 6.59 µm. The DC gain is the lower of the S1 and S2 states, and the margin the least of the six states.
 
 | Corner | DC gain (dB) | Least phase margin (degrees) | Offset, mean ± 3σ of 40 samples (mV) |
 |---|---|---|---|
-| tt | 68.16 | 67.25 | −2.69 to 3.16 |
-| slow | 65.37 | 52.99 | −2.70 to 3.23 |
-| cold | 68.87 | 51.02 | −2.20 to 3.67 |
-| fast | 62.30 | 62.69 | −2.66 to 3.19 |
-| cold_high_rc | 70.12 | 62.76 | not run (the specification's four corners) |
+| tt | 68.15 | 65.41 | −2.45 to 3.15 |
+| slow | 65.37 | 51.22 | −2.45 to 3.24 |
+| cold | 68.86 | 48.83 | −1.95 to 3.67 |
+| fast | 62.30 | 60.94 | −2.42 to 3.20 |
+| cold_high_rc | 70.12 | 60.50 | not run (the specification's four corners) |
 
-The run of commit e15d66f, with units of 6.59 µm, 11 of them for Cc, gave a least margin of 49.04 degrees at cold_high_rc and a least gain of 61.98 dB at fast.
+The limits are 60 dB, 45 degrees and ±5 mV. The op-amp draws 531 µA by the sizing's count of its branches, iref included (471 µA before its stacks carried four units).
 
-In the e15d66f run the least margin at every corner was the gap with every trim bit set, where C alone closes the loop and the feedback factor is highest. The limits are 60 dB, 45 degrees and ±5 mV. The op-amp draws 471 µA by the sizing's count of its branches, iref included.
+Each copy of the op-amp in `opamp_ac` now starts from nodesets on its output, vg, the x nodes, the trim groups' top plates and four of the op-amp's own nets (pgate, ngate, diode, tail), and the control block reads all of them after the sweep, so a missing net fails the run. With nodesets on the output and vg alone, the copy with S2 closed at the nominal code settled at tt with its output 18 mV above ground and no unity crossing, and the run gave no margin.
 
 ## Second methods
 
