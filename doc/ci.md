@@ -4,43 +4,60 @@ CI must end within 60 minutes. This note gives the time that each step of `.ci/r
 
 ## The run
 
-`.ci/run` on a clean clone of commit e15d66f, 2026-12-24 from 16:57:23 UTC, with an empty HOME and PYTHON_EXE set to the machine's Python with the klayout module. Each line of output was stamped with the time as it came. The machine has 8 cores, and nothing else of ours ran beside it. The run passed in 1651 s (27.5 minutes) and ended with SIGNOFF OPEN, as the pending list holds every row not built yet.
+`.ci/run` on a clean clone of commit c2a346d, 2026-12-25 from 07:33:17 UTC, with an empty HOME and PYTHON_EXE set to the machine's Python with the klayout module, under `/usr/bin/time -v`. Each line of output was stamped with the time as it came. The machine has 8 cores, and nothing else of ours ran beside it. The run passed in 409 s (6 min 49 s) of wall time and 2321 s of CPU (2226 s user, 95 s system, 567 % of a core on average), and ended with SIGNOFF OPEN, as the pending list holds every row not built yet; every row that has a bench was met on the schematic.
 
 | Step | Seconds | Note |
 |---|---|---|
-| System packages (`apt-get update`, `install`) | 4 | everything was already installed |
-| KLayout Python | 0 | PYTHON_EXE loads the module; the venv fallback is not taken |
-| Sizes, emitted views and layouts (`atisr size`, `atisr emit`, Magic on res_seg, mim_unit and pair) | 10 | |
+| System packages (`apt-get update`, `install`) | 2 | everything was already installed |
+| Sizes, emitted views and layouts (`atisr size`, `atisr emit`, Magic on res_seg, res_null, mim_unit and pair) | 9 | |
 | Guard rings (`layout/check_guards` on pair) | 0 | within the layout seconds |
-| Tests (`tests/all.tcl`) | 1377 | per file below |
-| Sign-off (`signoff run signoff/sw2r.toml`) | 260 | DRC, LVS and extraction of three cells in 8 s; `opamp_ac` at five corners and `offset` at four with 40 samples each in 259 s |
+| Tests (`tests/all.tcl`) and sign-off (`signoff run signoff/sw2r.toml`) side by side | 396 | the tests ended after 339 s, the sign-off after 396 s |
+| `tests/after` | 2 | the sizing against the sign-off's figures |
 
-Tests, one file at a time, each running its own ngspice decks in parallel:
+The sign-off's spec group took 394 s, and its DRC, LVS and extraction of four cells 8 s. signoff runs the benches and corners side by side, so its time is that of the longest chain of runs:
 
-| File | Seconds | Decks in parallel |
+| Bench | Runs | Wall (s) |
 |---|---|---|
-| fc.test | 358.7 | 3 |
-| reach.test | 309.1 | 3 |
-| opamp_bench.test | 303.8 | 4 |
-| slew.test | 165.5 | 2 |
-| switch.test | 44.7 | |
-| guards.test | 32.5 | |
-| tau.test | 31.3 | 2 |
-| offset.test | 26.1 | |
-| clock_driver.test | 22.3 | |
-| size.test | 19.3 | |
-| layout.test | 18.1 | |
-| opamp.test | 11.8 | |
-| emit.test | 9.8 | |
-| silicon.test | 5.5 | none: it reads the study record |
-| trim.test | 5.3 | |
-| kit.test | 4.9 | |
-| driver.test | 3.7 | |
-| decks.test | 1.8 | all cores |
-| cli.test | 1.2 | |
-| ramp.test | 1.1 | |
+| opamp_ac | 5 corners | 8 |
+| offset | 40 samples at 4 corners | 16 |
+| tau | 40 samples at 4 corners | 100 |
+| tuning | 5 corners, 5 cases each one after another | 162 (cold) to 282 (cold_high_rc) |
 
-Three files of switched transients of the schematic integrator take 833 s, and `opamp_bench.test` takes 304 s, most of it in one run of the `opamp_ac` bench at tt (six copies of the op-amp with its feedback, two AC sweeps). The first recorded run, of commit 02fbaea, took 1020 s in all, with 1004 s of tests and 5 s of sign-off.
+Each corner's tuning chain, from the bench command's lines on stderr (minutes after its start as each case ended, cases in the order high, low, mid, span_high, span_low):
+
+| Corner | After each case (min) |
+|---|---|
+| tt | 0.5, 1.7, 2.4, 2.9, 3.7 |
+| slow | 0.4, 1.8, 2.3, 2.7, 3.4 |
+| cold | 0.3, 1.3, 1.7, 2.2, 2.7 |
+| fast | 0.8, 1.6, 2.2, 2.6, 3.3 |
+| cold_high_rc | 0.8, 2.2, 3.2, 3.8, 4.7 |
+
+Tests, one file at a time beside the sign-off, each running its own ngspice decks in parallel:
+
+| File | Seconds |
+|---|---|
+| fc.test | 56.1 |
+| opamp_bench.test | 39.4 |
+| switch.test | 28.9 |
+| guards.test | 25.2 |
+| reach.test | 23.5 |
+| phases.test | 20.2 |
+| clock_driver.test | 19.9 |
+| emit_sw2r.test | 16.1 |
+| offset.test | 14.7 |
+| slew.test | 14.1 |
+| layout.test | 12.6 |
+| emit.test | 12.2 |
+| tau.test | 11.7 |
+| size.test | 11.2 |
+| tuning_bench.test | 10.5 |
+| opamp.test | 7.3 |
+| others (cli, decks, driver, kit, ramp, silicon, trim) | 17.3 |
+
+The tests ran 582 cases with 17 listed misses, and `tests/after` 13 with 4 listed misses. Alone, on the same day, the test files took 6 min 5 s of wall time and 9 min 17 s of user CPU.
+
+The clean-clone run of main before this change (468 segments), recorded in the issue that asked for it, took 59 minutes and 198 CPU-minutes and ended SIGNOFF FAIL with the tuning bench unfinished at tt and slow.
 
 ## One tuning case, before and after the segment count
 
@@ -68,6 +85,6 @@ The issue that asked for this gave 300 s and 140 s of wall time. Those were meas
 
 ## What the times do not hold
 
-- The time on a 2-core machine. fc.test and reach.test run three decks at a time, so on 2 cores their decks would queue and each file would take up to twice as long.
-- The integrator's benches (tau, tuning, twotone), their Monte Carlo and the faults: none exists yet.
-- reach.test was not shortened in this issue; it runs the study in `studies/reach`, 5 decks and then 34, three at a time.
+- The time on a 2-core machine. The sign-off's longest chain is the tuning bench at cold_high_rc (4.7 minutes); on 2 cores the five corners' chains, the 320 tau and offset runs and the tests would queue, and the whole run would take about the CPU time over two, some 20 minutes. This was not run.
+- The two-tone bench, its stretch rows and the faults: none exists yet.
+- Any extracted bench: no cell above the leaf cells is drawn.

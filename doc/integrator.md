@@ -65,7 +65,7 @@ From 0 V the kit's resistor bodies leave the matrix singular. Every integrator b
 - A separate operating point with vin 0.2 V above vcm settled at a false point at fast with every bit set (flat gain 4.59). A DC sweep, which starts each point from the last, failed there too: the points at 0.18 and 0.2 V above vcm did not converge from the point before (0.175, 0.185 and 0.19 V did), even with itl2 at 500, and gmin stepping then settled with vg at −0.8 V and a flat gain of −4.53. The sweep now goes to 20 mV in two points.
 - The bench's first checks were written as `if bad then error else go on`. With the flat gain at −4.53 the condition could not be evaluated (the log of a negative number), ngspice took the else branch, and the deck went on to print its figure, which the bench's command refused only because ngspice's own error line stood in the log. Every check is now written the other way round, so a condition that ngspice cannot evaluate prints the error and no figure (`tuning-flat-negative`).
 
-The tau bench takes each held phase's operating point by source stepping alone, with a shunt of 1 TΩ from every node to ground, and again by ngspice's gmin stepping where the output sits 0.3 V or more from vcm. In 160 mismatch runs at tt, slow, cold and fast, ngspice's own order (gmin stepping first) met an error of a power out of range in a kit resistor's body on its way in seven runs, which voids a run, and settled at a false point in four. Source stepping without the shunt settled ten of those eleven, left one 0.87 V above vcm and met the same error in two other runs at cold; with the shunt it settled all thirteen without an error (signoff sims and scratch runs of 2026-12-25). The shunt moved no printed digit of tau1, tau2 or their ratio at tt sample 7. `tuning-tau-retry` shows the second operating point taken in the phase whose level is off, and only there.
+The tau bench takes each held phase's operating point by source stepping alone, with a shunt of 1 TΩ from every node to ground, and again by ngspice's gmin stepping where the output sits 0.3 V or more from vcm. In 160 mismatch runs at tt, slow, cold and fast, ngspice's own order (gmin stepping first) met an error of a power out of range in a kit resistor's body on its way in seven runs, which voids a run, and settled at a false point in four. Source stepping without the shunt settled ten of those eleven, left one 0.87 V above vcm and met the same error in two other runs at cold; with the shunt it settled all thirteen without an error (signoff sims and scratch runs of 2026-12-25). The shunt moved no printed digit of tau1, tau2 or their ratio at tt sample 7. In the clean-clone CI of commit c2a346d source stepping failed in 2 of the 160 runs (slow samples 12 and 29) and ngspice's transient operating point took over, which signoff notes; both runs passed the level and flat-gain checks (level 2.5 mV at sample 12) and their figures are taken. `tuning-tau-retry` shows the second operating point taken in the phase whose level is off, and only there.
 
 The control block reads every net that a nodeset names right after the first analysis, so a nodeset on a net that is gone (an extracted cell that lost its label) stops the run with ngspice's error, and the bench's command also fails on ngspice's warning about it. The tau bench prints no figure when either held phase's output sits 0.3 V or more from vcm or its flat gain lies more than 0.5 dB from G. `tests/tuning_bench.test` starts each guard from a false state, and one case runs the drawn tt mid deck with the op-amp's bias cut, which must stop before its transient with no figure.
 
@@ -73,7 +73,7 @@ Note that the nodesets name the op-amp's inner nets and the trim's top plates, w
 
 ## Results on the schematic
 
-`signoff sim signoff/sw2r.toml tuning --schematic` and `... tau --schematic` of 2026-12-25 (from 07:05 UTC, on the work tree that this note came with):
+`signoff sim signoff/sw2r.toml tuning --schematic` and `... tau --schematic` of 2026-12-25 (from 07:05 UTC, on the work tree that this note came with); the sign-off in the clean-clone CI of commit c2a346d read the same figures to every printed digit:
 
 | Corner | fc_mid (MHz) | span | fc_low (MHz) | fc_high (MHz) | tau ratio sigma/mean |
 |---|---|---|---|---|---|

@@ -40,7 +40,7 @@ The design choices that are not plain from the plan are below. Their figures for
 
 ## Results on the schematic
 
-From `signoff sim signoff/sw2r.toml opamp_ac --schematic` and `... offset --schematic` of 2026-12-25 (07:10 to 07:15 UTC, on the work tree that this note came with): 48 segments of 50.225 µm in the arrays that load the op-amp, the nulling resistor's own cell, and the class-AB stacks carrying four units each. Cc is 11 MiM units of 6.59 µm. The DC gain is the lower of the S1 and S2 states, and the margin the least of the six states.
+From `signoff sim signoff/sw2r.toml opamp_ac --schematic` and `... offset --schematic` of 2026-12-25 (07:10 to 07:15 UTC, on the work tree that this note came with; the sign-off in the clean-clone CI of commit c2a346d read the same figures): 48 segments of 50.225 µm in the arrays that load the op-amp, the nulling resistor's own cell, and the class-AB stacks carrying four units each. Cc is 11 MiM units of 6.59 µm. The DC gain is the lower of the S1 and S2 states, and the margin the least of the six states.
 
 | Corner | DC gain (dB) | Least phase margin (degrees) | Offset, mean ± 3σ of 40 samples (mV) |
 |---|---|---|---|
