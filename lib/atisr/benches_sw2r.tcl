@@ -274,16 +274,8 @@ namespace eval atisr::emit {
             "alter @vhigh\[sin\] = \[ 0 [fmt $amplitude] \$&high_hz \]" \
             "alter @vlow\[sin\] = \[ 0 [fmt $amplitude] \$&low_hz \]"
 
-        # A new transient makes a new current plot, so the figures that the
-        # tones need cross over as variables.
-        set carried {high_hz low_hz flat fc_step_mhz t1 t2 t3}
-        foreach figure $carried {
-            lappend lines "set $figure = \"\$&$figure\""
-        }
-        lappend lines "option reltol=[fmt $tone_reltol]" "tran [fmt $max_step] \$t3 0 [fmt $max_step]"
-        foreach figure $carried {
-            lappend lines "let $figure = \$$figure"
-        }
+        lappend lines {*}[carried_lines {high_hz low_hz flat fc_step_mhz t1 t2 t3} \
+            "option reltol=[fmt $tone_reltol]" "tran [fmt $max_step] \$t3 0 [fmt $max_step]"]
         lappend lines \
             {*}[tone_gain_lines high {high $&t1 $&t3} vin $output $reference] \
             {*}[tone_gain_lines low {low $&t1 $&t3} vin $output $reference] \
@@ -305,6 +297,15 @@ namespace eval atisr::emit {
         foreach message [lreverse $errors] {
             lappend lines "else" "echo \"error: $message\"" "end"
         }
+        return $lines
+    }
+
+    # A new transient makes a new current plot, so the figures that the
+    # lines after it need cross over as variables around its lines.
+    proc carried_lines {figures args} {
+        set lines [lmap figure $figures {format "set %s = \"\$&%s\"" $figure $figure}]
+        lappend lines {*}$args
+        lappend lines {*}[lmap figure $figures {format "let %s = \$%s" $figure $figure}]
         return $lines
     }
 
@@ -342,14 +343,7 @@ namespace eval atisr::emit {
             "alter @vhigh\[sin\] = \[ 0 0 [fmt $clock] \]" \
             "alter @vlow\[sin\] = \[ 0 0 [fmt $clock] \]" \
             "alter @vconfirm\[sin\] = \[ 0 [fmt $amplitude] \$&confirm_hz \]"]
-        set carried {confirm_hz flat t1 t4}
-        foreach figure $carried {
-            lappend lines "set $figure = \"\$&$figure\""
-        }
-        lappend lines "tran [fmt $max_step] \$t4 0 [fmt $max_step]"
-        foreach figure $carried {
-            lappend lines "let $figure = \$$figure"
-        }
+        lappend lines {*}[carried_lines {confirm_hz flat t1 t4} "tran [fmt $max_step] \$t4 0 [fmt $max_step]"]
         lappend lines \
             {*}[tone_gain_lines confirm {confirm $&t1 $&t4} vin $output $reference] \
             "let under_confirm_db = 20 * log10(flat / gain_confirm)" \

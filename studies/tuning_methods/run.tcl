@@ -268,12 +268,7 @@ proc tone_candidates {} {
     set candidates {}
     for {set q 3} {$q <= $largest_denominator} {incr q} {
         for {set p 1} {3 * $p < $q && $p <= 4} {incr p} {
-            set a $p
-            set b $q
-            while {$b != 0} {
-                lassign [list $b [expr {$a % $b}]] a b
-            }
-            if {$a == 1} {
+            if {[atisr::size::gcd $p $q] == 1} {
                 lappend candidates [list [expr {$clock_hz * $p / $q}] $q]
             }
         }
