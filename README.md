@@ -2,7 +2,7 @@
 
 Atisr sizes switched-resistor lossy integrators whose time constant is set by the duty cycle of a clock. We prove it on a single-ended Switched-2R integrator on SKY130, drawn by our own Magic Tcl and signed off with `signoff`.
 
-The ramp engine is coded and its ideal-switch decks match the paper's simulations. The tool sizes the integrator's gain, resistors, switches, C and its 4-bit trim over five corners and the crossings of the ranges, and the op-amp's slew need, tail, output-stage current, matching areas and supply. The resistor segment, the op-amp's nulling resistor, the MiM unit and the guarded input pair are drawn at the sizes that the tool gives, with schematics that it writes from the same sizes, and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The tool also writes the op-amp's schematic and its two benches (`opamp_ac` and `offset`), and the op-amp meets its DC gain, phase margin and offset rows on the schematic at their corners (`doc/opamp.md`). It writes the whole integrator's schematic (switches, trim, phase generator, resistor and MiM arrays, op-amp) and its time-constant and tuning benches, which hold the tuning rows on the schematic (`doc/integrator.md`). No cell above the leaf cells is drawn yet, the two-tone bench is not written, and every open item stands in `signoff/pending`.
+The ramp engine is coded and its ideal-switch decks match the paper's simulations. The tool sizes the integrator's gain, resistors, switches, C and its 4-bit trim over five corners and the crossings of the ranges, and the op-amp's slew need, tail, output-stage current, matching areas and supply. The resistor segment, the op-amp's nulling resistor, the MiM unit and the guarded input pair are drawn at the sizes that the tool gives, with schematics that it writes from the same sizes, and pass the kit's DRC, LVS and extraction, with our own script checking the pair's guard ring. The tool also writes the op-amp's schematic and its two benches (`opamp_ac` and `offset`), and the op-amp meets its DC gain, phase margin and offset rows on the schematic at their corners (`doc/opamp.md`). It writes the whole integrator's schematic (switches, trim, phase generator, resistor and MiM arrays, op-amp) and its time-constant and tuning benches, which hold the tuning rows on the schematic (`doc/integrator.md`). No cell above the leaf cells is drawn yet, the two-tone bench is not written, and every open item stands in `signoff/pending`. A two-tone run of the schematic, made outside the project's benches, already fails the IM3 row at cold_high_rc.
 
 ## Commands
 
